@@ -1,0 +1,3 @@
+"""aster-keeper: upset-hardened latches and C-elements for IHP SG13G2."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed twice before design work: once by three reviewers who
+worked cases with ngspice and the flow (findings 1 to 10), and once by reading
+the plan and its specification (cases R1 to R4). This table keeps each finding
+with its failing case, the fix the project took, and the test or run that covers
+it. "Open" names what will cover it; every open row has a row in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Ten halvings of 0 to 200 fC leave a 0.195 fC bracket; at the slow corner
+       sg13g2_dlhq_1's search ended at (6.641, 6.836] fC, so a confirmation at
+       0.98 Qcrit could flip with no circuit fault.
+     - high
+     - Eight-point logarithmic scan, then bisection on a log scale until the
+       bracket is under 0.5% of its upper end; the upper end is reported and
+       both ends are confirmed in a fresh process.
+     - open: the critical-charge bench and its test with a threshold just above
+       the final bracket's lower end (plan:bench:qcrit).
+   * - 2
+     - A misspelt node (``x1.qnt``) and a failed ``meas`` both ran with exit
+       code 0 and read as "no flip".
+     - high
+     - Every storage node must appear on a device line; every search step prints
+       one parsed status line; an ngspice error, a missing or garbled line fails
+       the run; "no flip" is confirmed by a 200 fC run that moves the node.
+     - open: tests of a misspelt node and a failed ``meas`` (plan:bench:qcrit).
+   * - 3
+     - The ihp-sg13g2 platform builds LIB_FILES from the kit's Liberty and
+       ADDITIONAL_TYP_LIBS only; with ADDITIONAL_LIBS Yosys stopped at
+       ``hierarchy -check``.
+     - high
+     - block/config.mk sets ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS; the
+       first block run shows every aster cell in 1_synth.v.
+     - open: the block (plan:block:muller_pipeline).
+   * - 4
+     - Swapping A and BP of the asymmetric C-element still routed, passed LVS
+       and the token bench.
+     - high
+     - The asymmetric cell's pins are block ports; the gate-level bench drives
+       A = BP = 1, then BP = 0 (Q stays 1), then A = 0 (Q falls).
+     - open: the gate-level bench and the fault plan:fault:asym_swapped.
+   * - 5
+     - At 0.85 s per transient the plan came to about 152 core-minutes, 76
+       minutes on two cores, over CI's 60.
+     - high
+     - Extracted critical charge runs once, as signoff's bench; pulse benches at
+       a 2 ps step, characterisation with ngspice's step control; fault commands
+       work on stored inputs; the stages are counted in doc/budget.rst.
+     - doc/budget.rst, from the CI run of this checkout; re-measured as each
+       stage is added.
+   * - 6
+     - signoff's ``[[spec]]`` rows take one finite number, so an intact DICE that
+       never flips fails its own row and QPAR is infinite.
+     - medium
+     - The bench prints 200 with ``qcrit_flipped = 0``; the DICE row's limit is
+       set from its first result; QPAR is reported as a lower bound.
+     - open: the least-value selection test and the DICE row
+       (plan:bench:qcrit, plan:cell:aster_latch_dice_1).
+   * - 7
+     - The dlhq_1 search gave 9.59 fC at a 20 ps step where an integrator saw
+       8.58 fC delivered.
+     - medium
+     - Pulse benches state a 2 ps maximum step once; each run measures the
+       delivered charge through a zero-volt source and fails beyond 1%.
+     - open: the test of delivered charge against I0 (tf - tr) at the bench's
+       step (plan:bench:qcrit).
+   * - 8
+     - The power workload was defined by GATE and D, which a C-element lacks.
+     - medium
+     - A and B rise one after the other and fall one after the other, Q toggles
+       at 100 MHz, 2 fF on Q, 50 ps ramps.
+     - open: plan:bench:celement_ranking.
+   * - 9
+     - With no reset, every C-element of the gate-level pipeline starts and stays
+       at X.
+     - medium
+     - Glue from sg13g2_stdcell holds both inputs of every stage's C-element low
+       during reset.
+     - open: plan:bench:gate_level.
+   * - 10
+     - The layout labels only ports, so the spacing tool cannot tell which
+       diffusion is in1 or qint; the kit latch's ports are ordered Q D GATE.
+     - medium
+     - Net shapes come from a KLayout extraction of the GDS matched against the
+       schematic; benches instantiate by the port names of the ``.subckt`` line.
+     - open: plan:bench:node_spacing.
+
+Second review
+-------------
+
+These cases were found by reading; nothing was simulated for them. Each is a
+part that is not built yet, so the rule below goes with the part, and the case
+stands in signoff/pending until the part is built and the case is a row of the
+project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - no.
+     - case
+     - rule for the part
+     - status
+   * - R1
+     - Cell Metal2 crosses the VDD rail. A power strap's via stack puts a Metal2
+       pad on that rail; a cell placed under a strap with its crossing there is
+       shorted to VDD, and the LEF's OBS cannot move a via that already exists.
+       aster_latch_ref_1 crosses at x = 2.72 um (lo1) and 3.52 um (in1).
+     - The block keeps double-height cells out of the strap via columns with
+       placement blockages, and a check of the routed block finds no cell Metal2
+       on a power via. doc/template.rst tells users the same.
+     - not built yet (plan:review2:metal2_under_strap_vias)
+   * - R2
+     - At the bare capture limit the storage loop starts near its balance point
+       and Q settles late, while timing analysis adds the table's D to Q delay.
+     - Setup is the least time at which the value is captured and Q's delay is
+       within 10% of its table value; if signoff refuses that value, a 'tool:'
+       row says so.
+     - not built yet (plan:review2:setup_with_delay)
+   * - R3
+     - The fourth C-element raises the output request before it opens the fourth
+       latch, so a receiver sampling on the request takes the old token.
+     - The output request is delayed past the slowest data arrival at every
+       corner, checked on the routed block; the sender holds data until the
+       acknowledge falls.
+     - not built yet (plan:review2:pipeline_request_after_data)
+   * - R4
+     - A strike on a keeper or clocked-stack node can flip the state node and Q
+       while the struck node itself recovers, so "struck node and Q both
+       crossed" reports no flip.
+     - A flip is decided from the settled Q and the cell's main state node,
+       against their values before the pulse, whichever node was struck; a test
+       strikes a stack node that recovers.
+     - not built yet (plan:review2:flip_by_state_node)

@@ -1,0 +1,90 @@
+Layout engine
+=============
+
+A cell's layout generator, aster_keeper/layout/NAME.py, describes each half row
+and hands both halves to the column placer, aster_keeper/layout/columns.py. The
+placer draws with klayout.db and takes every rule value (widths, spaces,
+enclosures, end caps) from PDKMaster's SG13G2 technology through
+aster_keeper/technology.py. It writes one GDS cell: the template of
+doc/template.rst, the bottom half, the top half mirrored about the middle rail,
+and the Metal2 of the nets that cross that rail.
+
+How a half row is described
+---------------------------
+
+You describe a half row in its own coordinates, VSS at y = 0 and VDD at
+y = 3.78:
+
+================================  ===============================================================
+call                              draws
+================================  ===============================================================
+``chain``                         a diffusion strip of NMOS (``"n"``) or PMOS (``"p"``) devices of
+                                  one width: contacts under a Metal1 pad at each terminal x, gate
+                                  GatPoly with its end cap at each gate x. Terminals listed in
+                                  ``bare`` (stack nodes) get no contact.
+``poly_vertical``,                GatPoly lines: a gate continued into the gap between the rows,
+``poly_horizontal``               or a clock wire under Metal1
+``poly_contact(x, y, pad)``       a gate contact with its GatPoly landing and a Metal1 pad
+``metal1*``, ``rail_strap``       Metal1 wires; a strap from a terminal pad to the half's rail
+``via1(x, y, pad)``               Via1 with its Metal1 and Metal2 enclosures
+``pin(name, box)``                a signal pin: Metal1, its 8/2 pin shape and its 8/25 label
+================================  ===============================================================
+
+Coordinates are checked against the 5 nm grid, widths against the least
+diffusion width and the cell width against the 0.48 um site; a description that
+breaks one stops with an error that names it.
+
+Choosing the engine
+-------------------
+
+The plan left two choices for the half-row engine: c4m-flexcell on a canvas
+tuned to 3.78 um, or the project's own column placer. Both drew an inverter, a
+transmission gate and a clocked inverter in a 3.78 um half row (0.48 um grid,
+0.44 um rails), and the kit's KLayout DRC judged them (run_drc.py with its
+extra rules, density off), on 2026-12-19.
+
+==========================  ==============================  ===========================  ===========================
+engine and canvas           inverter                        transmission gate            clocked inverter
+==========================  ==============================  ===========================  ===========================
+column placer, 3.78 um      none                            none                         none
+flexcell, tuned_1 (0.44 um  Cnt.f, CntB.a, CntB.a1,         Cnt.j, Gat.c, LU.a, pSD.i    Cnt.d, Cnt.f, Cnt.j, CntB.*,
+rails, 0.78 um devices)     CntB.b2, CntB.d, CntB.h1,                                    Gat.c, LU.a, M1.c1, pSD.i
+                            CntB.j, Gat.c, LU.a, M1.c1,
+                            pSD.i
+flexcell, tuned_2 (0.50 /   as tuned_1                      Cnt.g1, Cnt.j, Gat.c, LU.a,  as tuned_1, with Cnt.g1 and
+0.70 um devices)                                            M1.b, pSD.i                  M1.b
+flexcell, tuned_3 (1.00 um  pSD.j                           M1.b, pSD.j                  M1.b, pSD.j
+rails, off the template)
+flexcell, tuned_5 (rail     LU.a, LU.b                      LU.a, LU.b                   LU.a, LU.b
+taps removed by a code
+change)
+flexcell, c4m's own 5.31    none                            none                         none
+um canvas (control)
+==========================  ==============================  ===========================  ===========================
+
+The column placer's row comes from ``python probes/column_placer.py RUN_FOLDER``
+and the flexcell rows from ``python probes/flexcell_canvas.py RUN_FOLDER --jobs
+2``; probes/flexcell_canvas.md gives every canvas setting and the violation
+counts. Flexcell always draws a 0.30 um well tap under each rail, and no canvas
+setting moves it; with 0.44 um rails that tap overlaps the devices. It needs
+rails of at least 1.12 um, which the template cannot take. Without those taps
+its cells need tap cells in the row (LU.a, LU.b), against the template's tap
+policy.
+
+**Decision: the project's own column placer.** It is clean on all three test
+circuits at the template's 3.78 um half row, and it keeps the interface of the
+plan: a half-row description in, a GDS cell out. PDKMaster still supplies the
+rule values; flexcell is installed only as a dependency of
+c4m-pdk-ihpsg13g2 and drives no cell.
+
+The cells
+---------
+
+aster_latch_ref_1 is 4.80 um by 7.56 um (36.29 um2, 1.18 times sg13g2_dlhq_1's
+30.84 um2; ``make study``). Its bottom half holds the GATE buffer and the two
+transmission gates; the clk phase reaches the gates in GatPoly under the Metal1
+of clkb, and the clk inverter's drains are joined by a GatPoly strap, so the two
+phases cross without Metal2. Its top half holds the storage inverters and the
+output inverter. in1 and lo1 cross the middle rail in Metal2.
+``signoff run signoff/aster.toml`` finds it clean in DRC, LVS, extraction, LEF,
+originality and abutment with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1.

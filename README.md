@@ -1,0 +1,62 @@
+# aster-keeper
+
+aster-keeper is a cell library for IHP SG13G2 and the Python tool that draws it. Its cells are
+upset-hardened latches and Muller C-elements, drawn as double-height layouts (two 3.78 um rows,
+VSS on both outer rails, VDD on the shared middle rail). Each cell has a schematic written by
+hand, a layout generator, and the views a block needs. The cells are extracted, simulated in
+ngspice and compared on critical charge, timing, power and area with the kit's own latch,
+sg13g2_dlhq_1.
+
+## Cells
+
+| cell | circuit | ports | size | area against sg13g2_dlhq_1 |
+| --- | --- | --- | --- | --- |
+| aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 |
+
+The rest of the plan (ST, cascode ST, DICE and SEM latches, C-elements, the mutex, the
+flip-flop, the _2 drives and the block) is listed in signoff/pending until it is built.
+
+## Setting up and running
+
+On a fresh machine you need two commands:
+
+    make study      # builds the cells, extracts them and reports their size and area
+    make test       # the tests
+
+Both create `.venv` (Python 3.11, pinned packages from pyproject.toml) on first use. The
+kit must be in `$PDK_ROOT/ihp-sg13g2`. Set `PDK=ihp-sg13g2` when you run ngspice by hand,
+because this machine's default is sky130A; the Makefile sets it for you.
+
+| target | does |
+| --- | --- |
+| `make study` | the main job: GDS, LEF, extraction and the size report |
+| `make test` | pytest |
+| `make cells` | GDS into build/gds and LEF into build/lef |
+| `make lef` | rewrites the committed lef/ from the GDS |
+| `make extract` | `signoff extract`, into build/extracted |
+| `make signoff` | `signoff run signoff/aster.toml`, whole |
+
+## Tools you need
+
+| tool | for |
+| --- | --- |
+| `signoff` | sign-off: DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty and the routed block |
+| KLayout, Magic, Netgen, ngspice 45 | used by signoff and by the benches |
+| Python 3.11 | the generators; `make setup` installs the pinned packages |
+
+Only a run of `signoff run signoff/aster.toml` whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, the one list
+of open items, which CI prints.
+
+All packages named by the plan are served at the pinned versions (PDKMaster 0.12.1,
+c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3); none had to be replaced.
+
+## Documents
+
+| document | holds |
+| --- | --- |
+| doc/template.rst | the double-height template: site, rails, ties, wells, pin tracks |
+| doc/layout.rst | the layout engine and the DRC results that chose it |
+| doc/sizing.rst | device sizes of each cell |
+| doc/design_review.rst | the findings of the plan's reviews and what covers each |
+| doc/budget.rst | CI stages with measured wall time |
