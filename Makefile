@@ -4,6 +4,10 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := aster_latch_ref_1
+KIT_LATCH := sg13g2_dlhq_1
+# cells whose extracted critical charge is read from signoff's run instead of run again
+STUDY_SIGNOFF_CELLS ?=
+MADE_BY ?= make study
 export PDK := ihp-sg13g2
 
 .PHONY: setup gds lef build-lef extract cells study test signoff clean
@@ -31,11 +35,14 @@ cells: gds build-lef
 
 # extracted netlists, by signoff's own extraction
 extract: gds
-	signoff extract signoff/aster.toml $(CELLS)
+	signoff extract signoff/aster.toml $(CELLS) $(KIT_LATCH)
 
-# the main job
+# the main job: size, critical charge on both netlists at both corners, tables in study/
 study: cells extract
 	$(PY) -m aster_keeper size $(CELLS) --gds build/gds
+	$(PY) -m aster_keeper qcrit $(KIT_LATCH) $(CELLS) --netlist schematic --corner all
+	$(PY) -m aster_keeper qcrit $(KIT_LATCH) $(filter-out $(STUDY_SIGNOFF_CELLS),$(CELLS)) --netlist extracted --corner all
+	$(PY) -m aster_keeper qcrit-tables --gds build/gds --made-by "$(MADE_BY)" --signoff-cells $(STUDY_SIGNOFF_CELLS)
 
 test: setup
 	$(PY) -m pytest -v

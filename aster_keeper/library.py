@@ -1,22 +1,42 @@
-"""The library's cells and their generators."""
+"""The library's cells, their generators and their storage nodes."""
 
 import importlib
+from dataclasses import dataclass
 
-# cells in build order: name -> layout generator module
+
+@dataclass(frozen=True)
+class Cell:
+    generator: str | None   # layout generator module; None for a kit cell
+    storage: tuple          # storage nodes, as the schematic names them
+    state: str              # the main state node, which drives the output stage
+
+
+# cells in build order
 CELLS = {
-    "aster_latch_ref_1": "aster_keeper.layout.aster_latch_ref_1",
+    "aster_latch_ref_1": Cell("aster_keeper.layout.aster_latch_ref_1", ("in1", "nq", "lo1"), "nq"),
 }
 
 # the kit's nearest latch, measured beside the library
 KIT_LATCH = "sg13g2_dlhq_1"
+KIT_CELLS = {
+    KIT_LATCH: Cell(None, ("qint", "qint_b"), "qint_b"),
+}
 
 
 class LibraryError(KeyError):
     """A cell that the library does not hold."""
 
 
+def cell(name):
+    """The record of a library cell or of the kit latch."""
+    found = CELLS.get(name) or KIT_CELLS.get(name)
+    if found is None:
+        raise LibraryError(f"{name} is not a cell of the library; cells: {', '.join([*CELLS, *KIT_CELLS])}")
+    return found
+
+
 def generator(name):
     """The layout generator module of a cell."""
     if name not in CELLS:
         raise LibraryError(f"{name} is not a cell of the library; cells: {', '.join(CELLS)}")
-    return importlib.import_module(CELLS[name])
+    return importlib.import_module(CELLS[name].generator)

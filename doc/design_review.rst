@@ -28,8 +28,9 @@ First review
      - Eight-point logarithmic scan, then bisection on a log scale until the
        bracket is under 0.5% of its upper end; the upper end is reported and
        both ends are confirmed in a fresh process.
-     - open: the critical-charge bench and its test with a threshold just above
-       the final bracket's lower end (plan:bench:qcrit).
+     - tests/test_qcrit.py: test_threshold_just_above_final_lower_end,
+       test_flip_inside, test_confirmation_that_does_not_hold_fails; every
+       search of ``make study`` and of signoff's bench confirms its bracket.
    * - 2
      - A misspelt node (``x1.qnt``) and a failed ``meas`` both ran with exit
        code 0 and read as "no flip".
@@ -37,7 +38,10 @@ First review
      - Every storage node must appear on a device line; every search step prints
        one parsed status line; an ngspice error, a missing or garbled line fails
        the run; "no flip" is confirmed by a 200 fC run that moves the node.
-     - open: tests of a misspelt node and a failed ``meas`` (plan:bench:qcrit).
+     - tests/test_qcrit.py: test_misspelt_node_fails (``qnt`` in
+       sg13g2_dlhq_1), test_node_on_a_capacitor_only_fails,
+       test_failed_measure_fails, test_garbled_status_line_fails,
+       test_tampered_trace_fails, test_no_flip_must_move_the_node.
    * - 3
      - The ihp-sg13g2 platform builds LIB_FILES from the kit's Liberty and
        ADDITIONAL_TYP_LIBS only; with ADDITIONAL_LIBS Yosys stopped at
@@ -68,16 +72,18 @@ First review
      - medium
      - The bench prints 200 with ``qcrit_flipped = 0``; the DICE row's limit is
        set from its first result; QPAR is reported as a lower bound.
-     - open: the least-value selection test and the DICE row
-       (plan:bench:qcrit, plan:cell:aster_latch_dice_1).
+     - tests/test_qcrit.py: test_no_flip_sorts_above_every_value,
+       test_least_in_both_orders; the DICE row stays open with its cell
+       (plan:cell:aster_latch_dice_1).
    * - 7
      - The dlhq_1 search gave 9.59 fC at a 20 ps step where an integrator saw
        8.58 fC delivered.
      - medium
      - Pulse benches state a 2 ps maximum step once; each run measures the
        delivered charge through a zero-volt source and fails beyond 1%.
-     - open: the test of delivered charge against I0 (tf - tr) at the bench's
-       step (plan:bench:qcrit).
+     - tests/test_qcrit.py: test_delivered_charge_against_hand_calculation,
+       test_delivered_charge_tolerance (0.98% passes, 1.02% fails); every step
+       of every search checks its delivered charge.
    * - 8
      - The power workload was defined by GATE and D, which a C-element lacks.
      - medium
@@ -97,15 +103,19 @@ First review
      - medium
      - Net shapes come from a KLayout extraction of the GDS matched against the
        schematic; benches instantiate by the port names of the ``.subckt`` line.
-     - open: plan:bench:node_spacing.
+     - tests/test_spacing.py (drawn pair at 0.500 and 0.505 um, the least of
+       three nets in both orders, aster_latch_ref_1 against the hand
+       calculation of 0.13 um); the benches instantiate by the ``.subckt``
+       port names (aster_keeper/qcrit.py, ``deck``).
 
 Second review
 -------------
 
-These cases were found by reading; nothing was simulated for them. Each is a
-part that is not built yet, so the rule below goes with the part, and the case
-stands in signoff/pending until the part is built and the case is a row of the
-project's own configuration.
+These cases were found by reading. R4 concerns the critical-charge bench, which
+is built, and was simulated and fixed there. R1 to R3 concern parts that are not
+built yet, so nothing was simulated for them: the rule below goes with the part,
+and the case stands in signoff/pending until the part is built and the case is
+a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -145,4 +155,8 @@ project's own configuration.
      - A flip is decided from the settled Q and the cell's main state node,
        against their values before the pulse, whichever node was struck; a test
        strikes a stack node that recovers.
-     - not built yet (plan:review2:flip_by_state_node)
+     - fixed in the bench: aster_keeper/qcrit.py decides a flip from Q and the
+       main state node; tests/test_qcrit.py,
+       test_stack_node_that_recovers_counts_as_flip, strikes the stack node k of
+       tests/cases/stack_latch.spice, which flips the latch at 12.0 fC and
+       returns to 0 V itself (typ_1p20V_25C).

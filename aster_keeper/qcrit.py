@@ -1,0 +1,388 @@
+"""Critical-charge bench and search.
+
+For one cell, one storage node, one polarity and one held state, the
+bench writes the state (GATE high, D at the state), closes the latch
+(GATE low), moves D to the other value, strikes the node with a double
+exponential current and reads Q and the cell's main state node after the
+pulse. The cell has flipped when Q and the state node have both crossed
+VDD/2 and stay there, whatever node was struck, so a stack node that
+recovers after flipping the cell still counts.
+
+The search scans fixed charges on a logarithmic scale, then bisects on a
+log scale from the lowest flipping scan point downwards until the bracket
+is narrower than its share of the upper end. It reports the upper end and
+confirms both ends in a fresh ngspice process. Every step prints one
+status line, which the harness parses and checks: the flip is decided
+again here from the printed voltages, the charge delivered through the
+sense source must be within its tolerance of the request, and the trace
+must be the search that the scan and the flips call for.
+"""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from aster_keeper import spec as specification
+from aster_keeper.ngspice import Session, SimulationError, header, prepare
+
+# timing of the held-state sequence (s)
+GATE_FALL = 1.0e-9
+D_CHANGE = 1.3e-9
+STRIKE = 2.0e-9
+EDGE = 50e-12
+BEFORE = 20e-12
+SETTLE_SPAN = 0.5e-9
+
+STEP_KEYS = ("phase", "index", "q", "delivered", "q_before", "q_early", "q_late",
+             "state_before", "state_early", "state_late", "node_before", "node_max", "node_min", "node_late")
+
+
+class BenchError(RuntimeError):
+    """The bench cannot run or gave a result that does not hold."""
+
+
+@dataclass(frozen=True)
+class Strike:
+    """One search: where, which way and from which state."""
+    cell: str
+    node: str
+    polarity: int          # +1 into the node, -1 out of it
+    state: int             # the value written through D, and so held on Q
+    state_node: str        # the cell's main state node, which drives Q
+
+
+@dataclass
+class Step:
+    phase: str
+    index: int
+    charge: float
+    flipped: bool
+    values: dict
+
+
+@dataclass
+class SearchResult:
+    strike: Strike
+    outcome: str           # "flip", "first" (flips at the lowest scan point) or "none"
+    low: float             # bracket lower end (C); 0 for "first"
+    high: float            # reported figure (C): bracket upper end, lowest scan point, or the scan's top for "none"
+    steps: list = field(default_factory=list)
+
+    @property
+    def flipped(self):
+        return self.outcome != "none"
+
+    @property
+    def sort_key(self):
+        """No flip sorts above every finite value."""
+        return math.inf if self.outcome == "none" else self.high
+
+
+# netlists
+
+def subckt_ports(netlist: Path, cell: str):
+    """The ports of a cell's .subckt line, in order."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"there is no netlist {netlist}")
+    for line in _joined_lines(netlist.read_text()):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"{netlist} has no .subckt {cell}")
+
+
+def device_nodes(netlist: Path, cell: str):
+    """Nodes named on the transistor lines of a cell's subcircuit, in lower case."""
+    nodes, inside = set(), False
+    for line in _joined_lines(Path(netlist).read_text()):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head[0] in "xm" and any(re.fullmatch(r"sg13_(lv|hv)_[np]mos", w.lower()) for w in words):
+            nodes.update(word.lower() for word in words[1:5])
+    return nodes
+
+
+def _joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    return lines
+
+
+def check_nodes(netlist: Path, strike: Strike):
+    """ngspice makes a new node for any name that only a source uses, so each node must be on a device line."""
+    nodes = device_nodes(netlist, strike.cell)
+    for name in (strike.node, strike.state_node):
+        if name.lower() not in nodes:
+            raise BenchError(f"node {name} is on no transistor of {strike.cell} in {netlist}")
+
+
+# the deck
+
+def search_points(pulse: "specification.PulseSpec"):
+    """The scan's charges, evenly spaced on a log scale from the lowest to the highest."""
+    count = pulse.scan_points
+    ratio = pulse.high_c / pulse.low_c
+    return [pulse.low_c * ratio ** (k / (count - 1)) for k in range(count)]
+
+
+def deck(netlist: Path, strike: Strike, corner, pulse, header_file=None) -> str:
+    """The bench circuit; the control lines come from the search."""
+    ports = subckt_ports(netlist, strike.cell)
+    nets = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    unknown = [p for p in ports if p.upper() not in nets]
+    if unknown:
+        raise BenchError(f"{strike.cell} has ports that a latch bench does not drive: {', '.join(unknown)}")
+    held, other = (corner.vdd, 0.0) if strike.state else (0.0, corner.vdd)
+    models = f".include {header_file}\n" if header_file else header(corner)
+    return (
+        f"critical charge: {strike.cell} node {strike.node} polarity {strike.polarity:+d} state {strike.state}\n"
+        f"{models}"
+        f".include {Path(netlist).resolve()}\n"
+        f".param supply={corner.vdd:g}\n"
+        f"Vsupply vdd 0 {{supply}}\n"
+        f"Vgate gate 0 PWL(0 {{supply}} {GATE_FALL:g} {{supply}} {GATE_FALL + EDGE:g} 0)\n"
+        f"Vdata d 0 PWL(0 {held:g} {D_CHANGE:g} {held:g} {D_CHANGE + EDGE:g} {other:g})\n"
+        f"Xcell {' '.join(nets[p.upper()] for p in ports)} {strike.cell}\n"
+        f"Cload q 0 {pulse.load_f:g}\n"
+        f"{strike_source(f'xcell.{strike.node}', strike.polarity, pulse)}"
+        f".end\n"
+    )
+
+
+def strike_source(node: str, polarity: int, pulse) -> str:
+    """The double-exponential strike and its zero-volt sense source; alterparam sets the charge.
+
+    ngspice's EXP source with both delays equal gives
+    i(t) = peak (exp(-t/fall) - exp(-t/rise)), whose charge is peak (fall - rise).
+    A positive polarity drives the current into the node.
+    """
+    sign = "" if polarity > 0 else "-"
+    return (f".param charge=1e-15 rise={pulse.rise_s:g} fall={pulse.fall_s:g}\n"
+            f".param peak={{{sign}charge/(fall-rise)}}\n"
+            f"Istrike 0 strike EXP(0 {{peak}} {STRIKE:g} {{rise}} {STRIKE:g} {{fall}})\n"
+            f"Vsense strike {node} 0\n")
+
+
+def step_command(charge, phase, index, strike: Strike, pulse) -> str:
+    """Control lines for one transient and its status line."""
+    read = STRIKE + pulse.read_after_s
+    node, state = f"v(xcell.{strike.node})", f"v(xcell.{strike.state_node})"
+    measures = [
+        f"meas tran delivered integ i(vsense) from={STRIKE - BEFORE:g} to={STRIKE + 1e-9:g}",
+        f"meas tran q_before find v(q) at={STRIKE - BEFORE:g}",
+        f"meas tran q_early find v(q) at={read - SETTLE_SPAN:g}",
+        f"meas tran q_late find v(q) at={read:g}",
+        f"meas tran state_before find {state} at={STRIKE - BEFORE:g}",
+        f"meas tran state_early find {state} at={read - SETTLE_SPAN:g}",
+        f"meas tran state_late find {state} at={read:g}",
+        f"meas tran node_before find {node} at={STRIKE - BEFORE:g}",
+        f"meas tran node_max max {node} from={STRIKE:g} to={read:g}",
+        f"meas tran node_min min {node} from={STRIKE:g} to={read:g}",
+        f"meas tran node_late find {node} at={read:g}",
+    ]
+    status = " ".join(f"{key}=$&{key}" for key in STEP_KEYS[3:])
+    return "\n".join([
+        f"alterparam charge={charge:.9e}",
+        "reset",
+        f"tran {pulse.step_s:g} {read + BEFORE:g} 0 {pulse.step_s:g}",
+        *measures,
+        f"echo STEP phase={phase} index={index} q={charge:.9e} {status}",
+    ])
+
+
+def parse_step(output: str, phase: str, index: int, charge: float, corner, strike, pulse) -> Step:
+    """The step's status line, checked; the flip is decided here from its voltages."""
+    lines = [line for line in output.splitlines() if line.startswith("STEP ")]
+    if len(lines) != 1:
+        raise BenchError(f"step {phase} {index} printed {len(lines)} status lines")
+    values = {}
+    for word in lines[0].split()[1:]:
+        key, _, value = word.partition("=")
+        values[key] = value
+    if tuple(values) != STEP_KEYS:
+        raise BenchError(f"status line does not parse: {lines[0]}")
+    try:
+        number = {key: float(values[key]) for key in STEP_KEYS[2:]}
+    except ValueError as error:
+        raise BenchError(f"status line does not parse: {lines[0]}") from error
+    if values["phase"] != phase or int(values["index"]) != index or not math.isclose(number["q"], charge, rel_tol=1e-6):
+        raise BenchError(f"status line is not the step asked for: {lines[0]}")
+    delivered = number["delivered"] * strike.polarity
+    if abs(delivered - charge) > pulse.charge_tolerance * charge:
+        raise BenchError(f"delivered {delivered:.4e} C where {charge:.4e} C was asked ({phase} {index}); "
+                         f"the charge is off by more than {pulse.charge_tolerance:.0%}")
+    return Step(phase, index, charge, decide_flip(number, corner.vdd), number)
+
+
+def decide_flip(values: dict, vdd: float) -> bool:
+    """Q and the state node both on the other side of VDD/2 at both reading times."""
+    middle = vdd / 2
+
+    def crossed(before, early, late):
+        if before > middle:
+            return early < middle and late < middle
+        return early > middle and late > middle
+
+    return (crossed(values["q_before"], values["q_early"], values["q_late"])
+            and crossed(values["state_before"], values["state_early"], values["state_late"]))
+
+
+# the search
+
+def search(simulate, pulse, strike: Strike) -> SearchResult:
+    """Scan, then bisect on a log scale. simulate(charge, phase, index) returns a Step."""
+    points = search_points(pulse)
+    steps = [simulate(q, "scan", k) for k, q in enumerate(points)]
+    first = next((k for k, step in enumerate(steps) if step.flipped), None)
+    if first is None:
+        return SearchResult(strike, "none", points[-1], points[-1], steps)
+    if first == 0:
+        return SearchResult(strike, "first", 0.0, points[0], steps)
+    low, high = points[first - 1], points[first]
+    limit = bisection_steps(low, high, pulse.bracket)
+    for index in range(limit):
+        middle = math.sqrt(low * high)
+        step = simulate(middle, "bisect", index)
+        steps.append(step)
+        if step.flipped:
+            high = middle
+        else:
+            low = middle
+    if high - low >= pulse.bracket * high:
+        raise BenchError(f"the bracket ({low:.4e}, {high:.4e}] C is still wider than {pulse.bracket:.1%} of its upper end")
+    return SearchResult(strike, "flip", low, high, steps)
+
+
+def bisection_steps(low, high, bracket):
+    """Halvings of log(high / low) until the bracket is narrower than bracket * high."""
+    target = -math.log(1 - bracket)
+    return max(0, math.ceil(math.log2(math.log(high / low) / target)))
+
+
+def check_trace(result: SearchResult, pulse):
+    """The steps are the search that the scan and the flips call for."""
+    def replay(charge, phase, index):
+        matching = [s for s in result.steps if s.phase == phase and s.index == index]
+        if len(matching) != 1 or not math.isclose(matching[0].charge, charge, rel_tol=1e-6):
+            raise BenchError(f"the trace of {result.strike} lacks the {phase} step {index} at {charge:.4e} C")
+        return matching[0]
+
+    again = search(replay, pulse, result.strike)
+    if (again.outcome, again.low, again.high, len(again.steps)) != (result.outcome, result.low, result.high, len(result.steps)):
+        raise BenchError(f"the trace of {result.strike} does not give its result")
+
+
+def confirm(simulate, result: SearchResult, corner):
+    """Checks in a fresh process: both bracket ends, or that 200 fC moves the struck node."""
+    if result.outcome == "flip":
+        low, high = simulate(result.low, "confirm", 0), simulate(result.high, "confirm", 1)
+        if low.flipped or not high.flipped:
+            raise BenchError(f"the bracket of {result.strike} does not hold in a fresh run: "
+                             f"{result.low:.4e} C {'flips' if low.flipped else 'holds'}, "
+                             f"{result.high:.4e} C {'flips' if high.flipped else 'holds'}")
+        return [low, high]
+    if result.outcome == "first":
+        first = simulate(result.high, "confirm", 0)
+        if not first.flipped:
+            raise BenchError(f"{result.strike} does not flip at {result.high:.4e} C in a fresh run")
+        return [first]
+    top = simulate(result.high, "confirm", 0)
+    pulled = (top.values["node_max"] - top.values["node_before"] if result.strike.polarity > 0
+              else top.values["node_before"] - top.values["node_min"])
+    if top.flipped or pulled <= corner.vdd / 2:
+        raise BenchError(f"the strike of {result.high:.4e} C on {result.strike.node} moved it only {pulled:.3f} V; "
+                         "the pulse did not reach the node")
+    return [top]
+
+
+def run_strike(netlist: Path, strike: Strike, corner, pulse, folder: Path, header_file=None) -> SearchResult:
+    """One whole search with its confirmation, in its own run folder."""
+    check_nodes(netlist, strike)
+    folder = prepare(folder, header_file)
+    text = deck(netlist, strike, corner, pulse, header_file)
+
+    def simulator(session):
+        def simulate(charge, phase, index):
+            output = session.command(step_command(charge, phase, index, strike, pulse))
+            step = parse_step(output, phase, index, charge, corner, strike, pulse)
+            print(f"  {strike.cell} {strike.node} {strike.polarity:+d} state {strike.state}: "
+                  f"{phase} {index} {charge * 1e15:.4f} fC {'flips' if step.flipped else 'holds'}", flush=True)
+            return step
+        return simulate
+
+    (folder / "search.sp").write_text(text)
+    with Session(folder / "search.sp") as session:
+        result = search(simulator(session), pulse, strike)
+    check_trace(result, pulse)
+    (folder / "confirm.sp").write_text(text)
+    with Session(folder / "confirm.sp") as session:
+        result.steps += confirm(simulator(session), result, corner)
+    return result
+
+
+def least(results):
+    """The least critical charge; no flip sorts above every value, and ties keep the first."""
+    if not results:
+        raise BenchError("there are no results to take the least of")
+    return min(results, key=lambda result: result.sort_key)
+
+
+def strikes(cell: str, storage, state_node: str):
+    """Every node, polarity and held state of a cell."""
+    return [Strike(cell, node, polarity, state, state_node)
+            for node in storage for polarity in (1, -1) for state in (0, 1)]
+
+
+def run_cell(netlist: Path, cell: str, storage, state_node: str, corner, pulse, folder: Path,
+             header_file=None, workers=None):
+    """All searches of a cell, on a pool of workers; any failure fails the whole."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = strikes(cell, storage, state_node)
+    workers = workers or os.cpu_count() or 1
+
+    def one(strike):
+        sign = "pos" if strike.polarity > 0 else "neg"
+        return run_strike(netlist, strike, corner, pulse,
+                          Path(folder) / f"{strike.node}_{sign}_{strike.state}", header_file)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, strike) for strike in jobs]
+        results = [future.result() for future in futures]
+    return results
+
+
+def describe(result: SearchResult) -> dict:
+    """The figures of a result, as the study tables and signoff print them."""
+    return {
+        "qcrit_fC": round(result.high * 1e15, 4),
+        "qcrit_flipped": 0 if result.outcome == "none" else 1,
+        "node": result.strike.node,
+        "polarity": "+" if result.strike.polarity > 0 else "-",
+        "state": result.strike.state,
+        "outcome": result.outcome,
+    }
+
+
+def format_charge(result: SearchResult) -> str:
+    if result.outcome == "none":
+        return f"no flip up to {result.high * 1e15:g} fC"
+    if result.outcome == "first":
+        return f"<= {result.high * 1e15:g} fC"
+    return f"{result.high * 1e15:.3f} fC"
+
+
+__all__ = ["Strike", "SearchResult", "Step", "BenchError", "SimulationError", "search", "least",
+           "run_strike", "run_cell", "strikes", "deck", "describe", "decide_flip", "search_points"]

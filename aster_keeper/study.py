@@ -1,0 +1,145 @@
+"""Critical-charge study: runs, saved results and tables.
+
+Results of each cell, netlist and corner are saved as JSON under
+build/qcrit/NETLIST/CORNER/CELL.json. The tables in study/ are written
+from those files and, for the cells that signoff's bench measures on the
+extracted netlist, from signoff's report.json, so that CI runs the
+extracted searches once.
+"""
+
+import json
+import os
+from pathlib import Path
+
+from aster_keeper import library, qcrit, spec as specification
+from aster_keeper.ngspice import kit_root
+
+NETLISTS = ("schematic", "extracted")
+
+
+class StudyError(RuntimeError):
+    """A study input that is missing or does not parse."""
+
+
+def netlist_path(cell: str, netlist: str) -> Path:
+    """The schematic or the netlist that signoff extract wrote."""
+    if netlist == "schematic":
+        if cell in library.KIT_CELLS:
+            return kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        return Path("cells") / f"{cell}.spice"
+    if netlist == "extracted":
+        path = Path("build") / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise StudyError(f"there is no extracted netlist {path}; run `signoff extract signoff/aster.toml {cell}`")
+        return path
+    raise StudyError(f"netlist {netlist!r} is neither schematic nor extracted")
+
+
+def result_path(out: Path, netlist: str, corner: str, cell: str) -> Path:
+    return Path(out) / netlist / corner / f"{cell}.json"
+
+
+def measure(cell: str, netlist: str, corner_name: str, out: Path, workers=None, header_file=None, path=None):
+    """All searches of a cell at a corner; saves and returns the rows and the least."""
+    record = library.cell(cell)
+    corner = specification.corner(corner_name)
+    pulse = specification.pulse()
+    path = Path(path) if path else netlist_path(cell, netlist)
+    folder = Path("build") / "sim" / "qcrit" / netlist / corner_name / cell
+    print(f"qcrit: {cell} on its {netlist} netlist at {corner_name}", flush=True)
+    results = qcrit.run_cell(path, cell, record.storage, record.state, corner, pulse, folder, header_file, workers)
+    worst = qcrit.least(results)
+    saved = {"cell": cell, "netlist": netlist, "corner": corner_name, "storage": list(record.storage),
+             "rows": [qcrit.describe(r) for r in results], "least": qcrit.describe(worst),
+             "simulations": sum(len(r.steps) for r in results)}
+    target = result_path(out, netlist, corner_name, cell)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(saved, indent=1) + "\n")
+    print(f"qcrit: {cell} {netlist} {corner_name}: least {qcrit.format_charge(worst)} at "
+          f"{worst.strike.node}, polarity {qcrit.describe(worst)['polarity']}, state {worst.strike.state}", flush=True)
+    return saved
+
+
+def signoff_bench(cell: str):
+    """signoff's [[bench]] command: the least critical charge on signoff's netlist at its corner."""
+    try:
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header_file = Path(os.environ["SIGNOFF_HEADER"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        raise StudyError(f"the signoff bench needs {error} in its environment") from error
+    record = library.cell(cell)
+    corner = specification.corner(corner_name)
+    if abs(corner.vdd - float(os.environ.get("SIGNOFF_VDD", "nan"))) > 1e-9:
+        raise StudyError(f"signoff's vdd {os.environ.get('SIGNOFF_VDD')} is not corner {corner_name}'s {corner.vdd}")
+    results = qcrit.run_cell(netlist, cell, record.storage, record.state, corner, specification.pulse(),
+                             folder / "qcrit", header_file)
+    worst = qcrit.describe(qcrit.least(results))
+    print(f"qcrit_fC = {worst['qcrit_fC']}")
+    print(f"qcrit_flipped = {worst['qcrit_flipped']}")
+    print(f"qcrit_node_index = {record.storage.index(worst['node'])}")
+    print(f"qcrit_polarity = {1 if worst['polarity'] == '+' else -1}")
+    print(f"qcrit_state = {worst['state']}")
+    print(f"qcrit_simulations = {sum(len(r.steps) for r in results)}")
+
+
+def from_signoff(run: Path, bench: str, cell: str, corner: str):
+    """The least critical charge of a cell as signoff's run measured it, as a saved row.
+
+    The figure is the one in signoff's spec/values.csv; the node, polarity
+    and state that gave it are the lines the bench printed in its log at
+    that corner, which must give the same figure. report.json must hold the
+    least of the corners' values.
+    """
+    run = Path(run)
+    values = run / "spec" / "values.csv"
+    log = run / "spec" / bench / corner / "command.log"
+    report = run / "report.json"
+    for path in (values, log, report):
+        if not path.is_file():
+            raise StudyError(f"signoff's run lacks {path}")
+    rows = [line.split(",") for line in values.read_text().splitlines()[1:] if line.strip()]
+    figures = {where: float(value) for row, where, value, *_ in rows if row == bench}
+    if corner not in figures:
+        raise StudyError(f"{values} has no value of {bench} at {corner}")
+    least = json.loads(report.read_text()).get("figures", {}).get(f"spec.{bench}")
+    if least is None or abs(least - min(figures.values())) > 1e-9:
+        raise StudyError(f"{report} does not hold the least value of {bench} in {values}")
+    printed = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.startswith("qcrit_"):
+            printed[name] = float(value)
+    names = ("qcrit_fC", "qcrit_flipped", "qcrit_node_index", "qcrit_polarity", "qcrit_state")
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise StudyError(f"{log} lacks {', '.join(missing)}")
+    if abs(printed["qcrit_fC"] - figures[corner]) > 1e-9:
+        raise StudyError(f"{log} printed {printed['qcrit_fC']} fC where {values} holds {figures[corner]}")
+    storage = library.cell(cell).storage
+    return {"qcrit_fC": figures[corner], "qcrit_flipped": int(printed["qcrit_flipped"]),
+            "node": storage[int(printed["qcrit_node_index"])], "polarity": "+" if printed["qcrit_polarity"] > 0 else "-",
+            "state": int(printed["qcrit_state"]), "outcome": "flip" if printed["qcrit_flipped"] else "none"}
+
+
+def charge_text(row):
+    if not row["qcrit_flipped"]:
+        return f"no flip up to {row['qcrit_fC']:g}"
+    if row.get("outcome") == "first":
+        return f"<= {row['qcrit_fC']:g}"
+    return f"{row['qcrit_fC']:.2f}"
+
+
+def table(corner: str, rows, spacings, runs) -> str:
+    """One corner's table: rows are (cell, netlist, least row)."""
+    lines = [f"<!-- Generated by `make study` (aster_keeper.study); do not edit. -->",
+             f"# Critical charge at {corner}", "",
+             "| cell | netlist | least Qcrit (fC) | node | polarity | state | least node spacing (um) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, netlist, row in rows:
+        spacing = spacings.get(cell)
+        lines.append(f"| {cell} | {netlist} | {charge_text(row)} | {row['node']} | {row['polarity']} | "
+                     f"{row['state']} | {spacing:.3f} |")
+    lines += ["", "Runs:", ""] + [f"- {run}" for run in runs] + [""]
+    return "\n".join(lines)

@@ -1,0 +1,148 @@
+Critical charge
+===============
+
+The critical charge of a cell is the least charge that, struck onto one of its
+storage nodes, flips the state that the cell holds. aster-keeper measures it for
+every storage node, both polarities and both held states, on the schematic and
+on the netlist that ``signoff extract`` writes, at both corners, and reports the
+least with the node, polarity and state that gave it.
+
+The bench
+---------
+
+aster_keeper/qcrit.py writes one ngspice deck for each search. The cell is
+instantiated by the port names of its ``.subckt`` line, so the kit latch's order
+(Q D GATE VDD VSS) needs nothing special.
+
+=================  =====================================================================
+time               what the bench does
+=================  =====================================================================
+0 to 1.0 ns        GATE high, D at the state to hold: the state is written
+1.0 ns             GATE falls (50 ps): the latch is closed
+1.3 ns             D moves to the other value (50 ps), so a flip cannot be undone through
+                   the input gate
+2.0 ns             the strike: ngspice's EXP source with both delays equal,
+                   i(t) = I0 (exp(-t/tf) - exp(-t/tr)), whose charge is I0 (tf - tr)
+3.5 ns and 4.0 ns  Q and the cell's main state node are read
+=================  =====================================================================
+
+A positive strike drives current into the node (a hole collected at a PMOS
+drain), a negative one draws it out (an electron at an NMOS drain). The pulse's
+time constants, the bench's maximum time step, the search range, the bracket,
+the read time, the charge tolerance and the load on Q are stated once, under
+``[vars]`` in signoff/aster.limits.toml.
+
+The cell has flipped when Q and its main state node have both crossed VDD/2 and
+stay there at both reading times. The struck node itself is not looked at: a
+stack node can flip the cell and then return to its own value (second review,
+case R4), and tests/test_qcrit.py strikes such a node in
+tests/cases/stack_latch.spice. The storage nodes and the main state node of each
+cell are listed once, in aster_keeper/library.py:
+
+=================  ===============  ================
+cell               storage nodes    main state node
+=================  ===============  ================
+aster_latch_ref_1  in1, nq, lo1     nq
+sg13g2_dlhq_1      qint, qint_b     qint_b
+=================  ===============  ================
+
+The search
+----------
+
+One ngspice process, kept open in pipe mode, runs a whole search with
+``alterparam`` and ``reset``:
+
+1. an eight-point scan from 0.1 fC to 200 fC on a logarithmic scale;
+2. if no point flips, the result is "no flip up to 200 fC";
+3. if the lowest point flips, the result is "flips at 0.1 fC or less";
+4. otherwise it bisects on a log scale from the lowest flipping point
+   downwards until the bracket is narrower than 0.5% of its upper end (eight
+   halvings), and reports the upper end.
+
+A fresh ngspice process then confirms the result: the bracket's lower end holds
+and its upper end flips; or the lowest point flips; or, for "no flip", a 200 fC
+strike pulls the struck node more than VDD/2 from its held value, which shows
+that the pulse reached it.
+
+Guards
+------
+
+Each of these stops the run with an error; none is ever read as "no flip" or as
+a number.
+
+* A storage node or state node that is on no transistor line of the netlist
+  (ngspice would make a new, empty node for it).
+* An ngspice error line, a failed ``meas``, an early exit or no answer within
+  600 s.
+* A step whose status line is missing, repeated, garbled, or not the step that
+  was asked for.
+* A strike whose charge, integrated through a zero-volt sense source in series
+  with it, differs from the request by more than 1%.
+* A trace that is not the search that its scan and flips call for (the harness
+  replays the search from the printed steps).
+* A confirmation that does not hold.
+
+The least value over nodes, polarities and states is the cell's critical charge.
+"No flip up to 200 fC" sorts above every finite value, and where a number is
+needed it prints as 200 with ``qcrit_flipped = 0``.
+
+Running it
+----------
+
+``make study`` runs every search of the study and writes the tables
+study/qcrit_typ_1p20V_25C.md and study/qcrit_slow_1p08V_125C.md. You can run one
+cell by hand::
+
+    .venv/bin/python -m aster_keeper qcrit aster_latch_ref_1 --netlist schematic extracted --corner typ_1p20V_25C
+
+Each search runs in its own folder under build/sim/qcrit/, with its deck and
+ngspice's whole output, and a pool of as many workers as the machine has cores
+runs the searches. Results are saved as JSON under build/qcrit/.
+
+Under signoff, the bench ``qcrit_ref`` of signoff/aster.toml runs the same
+searches on signoff's own extracted netlist at each corner and prints
+``qcrit_fC``; the specification's row ``qcrit_ref`` holds it to its limit. In CI
+the extracted rows of aster_latch_ref_1 in the study tables are read from that
+run (signoff's spec/values.csv and the bench's log), so those searches run once.
+
+Results
+-------
+
+From ``make study`` on 2026-12-19 (this machine, 8 cores), the extracted rows of
+aster_latch_ref_1 from ``signoff run signoff/aster.toml --only spec`` the same
+day:
+
+=================  ==========  ================  ================  ===============
+cell               netlist     typ_1p20V_25C     slow_1p08V_125C   node, polarity,
+                               (fC)              (fC)              state
+=================  ==========  ================  ================  ===============
+sg13g2_dlhq_1      schematic   8.59              6.78              qint, -, 1
+sg13g2_dlhq_1      extracted   8.70              6.95              qint, -, 1
+aster_latch_ref_1  schematic   11.71             9.04              in1, -, 1
+aster_latch_ref_1  extracted   11.56             9.08              in1, -, 1
+=================  ==========  ================  ================  ===============
+
+At both corners the weakest point of both latches is the node that the input
+gate writes (in1, qint) holding a 1 against a negative strike. The reference
+latch's critical charge is about a third above the kit latch's, from its larger
+storage-loop devices. The study tables give the least node spacing beside
+these figures (doc/spacing.rst).
+
+Second computation
+------------------
+
+Two figures are checked apart from the bench:
+
+* **The pulse.** tests/test_qcrit.py drives the bench's own strike source into a
+  10 kOhm resistor at the bench's 2 ps step and compares ngspice's integral of
+  the current with the request, and the peak current with the hand calculation
+  I0 (exp(-tp/tf) - exp(-tp/tr)) at tp = tr tf ln(tf/tr) / (tf - tr), both within
+  1%. For 10 fC, I0 = 0.222 mA and the peak is 0.155 mA at tp = 12.8 ps. It also
+  checks that a positive strike raises the node and a negative one lowers it.
+* **The critical charge.** tests/test_qcrit_second.py runs the search for
+  aster_latch_ref_1's weakest strike (in1, negative, state 1, schematic,
+  typ_1p20V_25C; 11.713 fC on 2026-12-19), then simulates the strike again with
+  a deck written apart: a PWL current sampled every 1 ps in Python, other write
+  and close times, batch mode with ``.meas`` lines. The latch holds at 0.97
+  times the bench's figure and flips at 1.03 times it. A factor of 2 or a
+  swapped polarity would break one of the two.

@@ -1,0 +1,284 @@
+"""Critical-charge bench: pulse, guards, search and least value."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from aster_keeper import qcrit, spec
+from aster_keeper.ngspice import Session, SimulationError, header, prepare
+
+CASES = Path(__file__).parent / "cases"
+TYPICAL = spec.corner("typ_1p20V_25C")
+PULSE = spec.pulse()
+REFERENCE = Path("cells/aster_latch_ref_1.spice")
+
+
+def strike(node="in1", polarity=1, state=0, cell="aster_latch_ref_1", state_node="nq"):
+    return qcrit.Strike(cell, node, polarity, state, state_node)
+
+
+# the pulse, in ngspice at the bench's step
+
+def pulse_deck(folder, polarity):
+    prepare(folder)
+    deck = folder / "pulse.sp"
+    deck.write_text("strike into a resistor\n" + header(TYPICAL) + "Rload node 0 10k\n"
+                    + qcrit.strike_source("node", polarity, PULSE) + ".end\n")
+    return deck
+
+
+def run_pulse(folder, polarity, charge):
+    stop = qcrit.STRIKE + 1e-9
+    with Session(pulse_deck(folder, polarity)) as session:
+        output = session.command(
+            f"alterparam charge={charge:g}\nreset\ntran {PULSE.step_s:g} {stop:g} 0 {PULSE.step_s:g}\n"
+            f"meas tran total integ i(vsense) from=0 to={stop:g}\n"
+            f"meas tran top max i(vsense) from=0 to={stop:g}\n"
+            f"meas tran bottom min i(vsense) from=0 to={stop:g}\n"
+            f"meas tran high max v(node) from=0 to={stop:g}\n"
+            f"meas tran low min v(node) from=0 to={stop:g}\n"
+            "echo RESULT $&total $&top $&bottom $&high $&low")
+    line = [l for l in output.splitlines() if l.startswith("RESULT ")][0]
+    return [float(word) for word in line.split()[1:]]
+
+
+def test_delivered_charge_against_hand_calculation(tmp_path):
+    charge = 10e-15
+    total, top, bottom, _, _ = run_pulse(tmp_path, 1, charge)
+    # hand calculation: peak current I0 = Q / (tf - tr); the current is greatest at
+    # t = tr tf ln(tf / tr) / (tf - tr), where it is I0 (exp(-t/tf) - exp(-t/tr))
+    rise, fall = PULSE.rise_s, PULSE.fall_s
+    scale = charge / (fall - rise)
+    when = rise * fall * math.log(fall / rise) / (fall - rise)
+    peak = scale * (math.exp(-when / fall) - math.exp(-when / rise))
+    print(f"delivered {total:.4e} C, asked {charge:.4e} C; peak {top:.4e} A, hand {peak:.4e} A")
+    assert total == pytest.approx(charge, rel=0.01)
+    assert top == pytest.approx(peak, rel=0.01)
+    assert bottom > -1e-9
+
+
+def test_polarity_sense(tmp_path):
+    _, _, _, high, low = run_pulse(tmp_path / "positive", 1, 10e-15)
+    print(f"positive strike: node from {low:.3f} V to {high:.3f} V")
+    assert high > 0.1 and low > -1e-3
+    total, _, _, high, low = run_pulse(tmp_path / "negative", -1, 10e-15)
+    print(f"negative strike: node from {low:.3f} V to {high:.3f} V, delivered {total:.4e} C")
+    assert low < -0.1 and high < 1e-3
+    assert total == pytest.approx(-10e-15, rel=0.01)
+
+
+# the search, on a fake cell with a known threshold
+
+def fake(threshold, calls=None):
+    def simulate(charge, phase, index):
+        if calls is not None:
+            calls.append((phase, index, charge))
+        return qcrit.Step(phase, index, charge, charge >= threshold, {})
+    return simulate
+
+
+def test_scan_points():
+    points = qcrit.search_points(PULSE)
+    assert len(points) == 8
+    assert points[0] == pytest.approx(0.1e-15) and points[-1] == pytest.approx(200e-15)
+    ratios = [b / a for a, b in zip(points, points[1:])]
+    assert all(r == pytest.approx(ratios[0]) for r in ratios)
+
+
+def test_flip_inside():
+    result = qcrit.search(fake(13.85e-15), PULSE, strike())
+    print(f"bracket ({result.low:.5e}, {result.high:.5e}] in {len(result.steps)} steps")
+    assert result.outcome == "flip"
+    assert result.low < 13.85e-15 <= result.high
+    assert result.high - result.low < PULSE.bracket * result.high
+    qcrit.check_trace(result, PULSE)
+
+
+def test_flip_at_first_scan_point():
+    result = qcrit.search(fake(0.05e-15), PULSE, strike())
+    assert result.outcome == "first" and result.high == pytest.approx(0.1e-15)
+    assert len(result.steps) == 8
+
+
+def test_no_flip():
+    result = qcrit.search(fake(300e-15), PULSE, strike())
+    assert result.outcome == "none" and not result.flipped
+    assert result.high == pytest.approx(200e-15)
+
+
+def test_threshold_just_above_final_lower_end():
+    """Finding 1: the confirmation runs at the bracket's ends, so it holds however close the threshold is."""
+    first = qcrit.search(fake(6.7e-15), PULSE, strike())
+    threshold = first.low * (1 + 1e-9)
+    result = qcrit.search(fake(threshold), PULSE, strike())
+    print(f"threshold {threshold:.9e}, bracket ({result.low:.9e}, {result.high:.9e}]")
+    assert result.low < threshold <= result.high
+    steps = qcrit.confirm(fake(threshold), result, TYPICAL)
+    assert [s.flipped for s in steps] == [False, True]
+
+
+def test_confirmation_that_does_not_hold_fails():
+    result = qcrit.search(fake(13.85e-15), PULSE, strike())
+    with pytest.raises(qcrit.BenchError, match="does not hold in a fresh run"):
+        qcrit.confirm(fake(result.high * 1.01), result, TYPICAL)
+
+
+def test_no_flip_must_move_the_node():
+    result = qcrit.search(fake(300e-15), PULSE, strike())
+
+    def weak(charge, phase, index):
+        values = {"node_before": 0.0, "node_max": 0.55, "node_min": 0.0}
+        return qcrit.Step(phase, index, charge, False, values)
+
+    with pytest.raises(qcrit.BenchError, match="did not reach the node"):
+        qcrit.confirm(weak, result, TYPICAL)
+
+    def strong(charge, phase, index):
+        values = {"node_before": 0.0, "node_max": 0.65, "node_min": 0.0}
+        return qcrit.Step(phase, index, charge, False, values)
+
+    assert len(qcrit.confirm(strong, result, TYPICAL)) == 1
+
+
+def test_tampered_trace_fails():
+    result = qcrit.search(fake(13.85e-15), PULSE, strike())
+    result.steps[-1].flipped = not result.steps[-1].flipped
+    with pytest.raises(qcrit.BenchError):
+        qcrit.check_trace(result, PULSE)
+    shorter = qcrit.search(fake(13.85e-15), PULSE, strike())
+    shorter.steps.pop(9)
+    with pytest.raises(qcrit.BenchError, match="lacks the bisect step"):
+        qcrit.check_trace(shorter, PULSE)
+
+
+# the flip decision
+
+def voltages(q, state):
+    return {"q_before": q[0], "q_early": q[1], "q_late": q[2],
+            "state_before": state[0], "state_early": state[1], "state_late": state[2]}
+
+
+@pytest.mark.parametrize("q, state, flipped", [
+    ((1.2, 0.0, 0.0), (0.0, 1.2, 1.2), True),
+    ((0.0, 1.2, 1.2), (1.2, 0.0, 0.0), True),
+    ((1.2, 0.0, 0.0), (0.0, 0.0, 0.0), False),
+    ((1.2, 1.2, 1.2), (0.0, 1.2, 1.2), False),
+    ((1.2, 0.0, 1.2), (0.0, 1.2, 0.0), False),
+    ((1.2, 0.59, 0.59), (0.0, 0.61, 0.61), True),
+    ((1.2, 0.61, 0.0), (0.0, 1.2, 1.2), False),
+])
+def test_flip_decision(q, state, flipped):
+    assert qcrit.decide_flip(voltages(q, state), 1.2) is flipped
+
+
+# guards
+
+def test_misspelt_node_fails():
+    kit = Path(qcrit.__file__).parent  # any folder; the kit netlist path comes from the study
+    from aster_keeper.study import netlist_path
+    with pytest.raises(qcrit.BenchError, match="node qnt is on no transistor"):
+        qcrit.check_nodes(netlist_path("sg13g2_dlhq_1", "schematic"),
+                          strike("qnt", cell="sg13g2_dlhq_1", state_node="qint_b"))
+    assert kit.is_dir()
+
+
+def test_node_on_a_capacitor_only_fails():
+    with pytest.raises(qcrit.BenchError, match="node stray is on no transistor"):
+        qcrit.check_nodes(CASES / "stack_latch.spice", strike("stray", cell="stack_latch", state_node="x"))
+    qcrit.check_nodes(CASES / "stack_latch.spice", strike("k", cell="stack_latch", state_node="x"))
+
+
+def test_missing_netlist_and_subckt_fail(tmp_path):
+    with pytest.raises(qcrit.BenchError, match="there is no netlist"):
+        qcrit.subckt_ports(tmp_path / "none.spice", "aster_latch_ref_1")
+    with pytest.raises(qcrit.BenchError, match="has no .subckt nokit_latch_1"):
+        qcrit.subckt_ports(REFERENCE, "nokit_latch_1")
+
+
+def test_failed_measure_fails(tmp_path):
+    target = strike()
+    folder = prepare(tmp_path)
+    (folder / "search.sp").write_text(qcrit.deck(REFERENCE, target, TYPICAL, PULSE))
+    command = qcrit.step_command(5e-15, "scan", 0, target, PULSE)
+    stop = qcrit.STRIKE + PULSE.read_after_s + qcrit.BEFORE
+    short = command.replace(f"tran {PULSE.step_s:g} {stop:g} ", f"tran {PULSE.step_s:g} 3e-09 ")
+    assert short != command
+    with Session(folder / "search.sp") as session:
+        with pytest.raises(SimulationError):
+            session.command(short)
+
+
+def status(**change):
+    values = {"phase": "scan", "index": "0", "q": "5e-15", "delivered": "5e-15", "q_before": "0", "q_early": "0",
+              "q_late": "0", "state_before": "1.2", "state_early": "1.2", "state_late": "1.2",
+              "node_before": "0", "node_max": "0.4", "node_min": "0", "node_late": "0"}
+    values.update(change)
+    return "STEP " + " ".join(f"{k}={v}" for k, v in values.items()) + "\n"
+
+
+def test_status_line_parses():
+    step = qcrit.parse_step(status(), "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+    assert not step.flipped and step.values["node_max"] == 0.4
+
+
+@pytest.mark.parametrize("output", [
+    status(node_min=""),
+    status(node_min="abc"),
+    status().replace(" node_late=0", ""),
+    status() + status(),
+    "",
+    status(index="1"),
+])
+def test_garbled_status_line_fails(output):
+    with pytest.raises(qcrit.BenchError):
+        qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+
+
+@pytest.mark.parametrize("delivered, fails", [("5.049e-15", False), ("5.051e-15", True),
+                                              ("4.951e-15", False), ("4.949e-15", True), ("-5e-15", True)])
+def test_delivered_charge_tolerance(delivered, fails):
+    output = status(delivered=delivered)
+    if fails:
+        with pytest.raises(qcrit.BenchError, match="the charge is off"):
+            qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+    else:
+        qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+
+
+# least value
+
+def result(node, high, outcome="flip"):
+    return qcrit.SearchResult(strike(node), outcome, high * 0.99, high)
+
+
+def test_least_in_both_orders():
+    small, large = result("in1", 5e-15), result("nq", 9e-15)
+    assert qcrit.least([small, large]) is small
+    assert qcrit.least([large, small]) is small
+
+
+def test_no_flip_sorts_above_every_value():
+    none, finite = result("lo1", 200e-15, "none"), result("nq", 150e-15)
+    assert qcrit.least([none, finite]) is finite
+    assert qcrit.least([finite, none]) is finite
+    described = qcrit.describe(qcrit.least([none]))
+    assert described["qcrit_fC"] == 200 and described["qcrit_flipped"] == 0
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(qcrit.BenchError):
+        qcrit.least([])
+
+
+# a struck stack node that recovers (second review, case R4)
+
+def test_stack_node_that_recovers_counts_as_flip(tmp_path):
+    target = qcrit.Strike("stack_latch", "k", 1, 0, "x")
+    found = qcrit.run_strike(CASES / "stack_latch.spice", target, TYPICAL, PULSE, tmp_path)
+    last = found.steps[-1]
+    print(f"stack node k: {qcrit.format_charge(found)}; k before {last.values['node_before']:.3f} V, "
+          f"after {last.values['node_late']:.3f} V; x after {last.values['state_late']:.3f} V")
+    assert found.outcome == "flip"
+    assert last.flipped
+    assert last.values["node_late"] < TYPICAL.vdd / 2  # k recovered, x and Q did not

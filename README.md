@@ -9,9 +9,11 @@ sg13g2_dlhq_1.
 
 ## Cells
 
-| cell | circuit | ports | size | area against sg13g2_dlhq_1 |
-| --- | --- | --- | --- | --- |
-| aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 |
+| cell | circuit | ports | size | area against sg13g2_dlhq_1 | least critical charge, extracted, typ / slow |
+| --- | --- | --- | --- | --- | --- |
+| aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 | 11.56 / 9.08 fC (sg13g2_dlhq_1: 8.70 / 6.95 fC) |
+
+The critical charges are from `make study` on 2026-12-19; study/ holds the tables.
 
 The rest of the plan (ST, cascode ST, DICE and SEM latches, C-elements, the mutex, the
 flip-flop, the _2 drives and the block) is listed in signoff/pending until it is built.
@@ -20,7 +22,7 @@ flip-flop, the _2 drives and the block) is listed in signoff/pending until it is
 
 On a fresh machine you need two commands:
 
-    make study      # builds the cells, extracts them and reports their size and area
+    make study      # builds and extracts the cells, reports size and area, runs the critical-charge study
     make test       # the tests
 
 Both create `.venv` (Python 3.11, pinned packages from pyproject.toml) on first use. The
@@ -29,7 +31,7 @@ because this machine's default is sky130A; the Makefile sets it for you.
 
 | target | does |
 | --- | --- |
-| `make study` | the main job: GDS, LEF, extraction and the size report |
+| `make study` | the main job: GDS, LEF, extraction, the size report and the critical-charge tables in study/ |
 | `make test` | pytest |
 | `make cells` | GDS into build/gds and LEF into build/lef |
 | `make lef` | rewrites the committed lef/ from the GDS |
@@ -58,5 +60,7 @@ c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3); none had to be replaced.
 | doc/template.rst | the double-height template: site, rails, ties, wells, pin tracks |
 | doc/layout.rst | the layout engine and the DRC results that chose it |
 | doc/sizing.rst | device sizes of each cell |
+| doc/qcrit.rst | the critical-charge bench, its search, its guards and results |
+| doc/spacing.rst | the least spacing between storage-node diffusions |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each |
 | doc/budget.rst | CI stages with measured wall time |
