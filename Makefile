@@ -10,7 +10,7 @@ STUDY_SIGNOFF_CELLS ?=
 MADE_BY ?= make study
 export PDK := ihp-sg13g2
 
-.PHONY: setup gds lef build-lef extract cells study test signoff clean
+.PHONY: setup gds lef build-lef extract cells build-lib lib build-verilog verilog views report study test signoff clean
 
 setup: $(VENV)/installed
 
@@ -33,6 +33,32 @@ lef: build-lef
 
 cells: gds build-lef
 
+# Liberty: the characteriser on signoff's extracted netlists, both corners, into build/lib
+build-lib: extract
+	$(PY) -m aster_keeper lib $(CELLS) --corner all --gds build/gds --out build/lib
+
+# Verilog with specify delays from the typical Liberty, into build/verilog
+build-verilog: build-lib
+	$(PY) -m aster_keeper verilog $(CELLS) --lib build/lib/aster_typ_1p20V_25C.lib --out build/verilog
+
+# the committed views
+lib: build-lib
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+
+verilog: build-verilog
+	mkdir -p verilog
+	cp build/verilog/*.v verilog/
+
+views: cells build-lib build-verilog
+
+# the kit latch through the same characteriser, and the report beside it (after build-lib)
+report: setup
+	test -f build/lib/aster_typ_1p20V_25C.lib || { echo "report: run make build-lib first"; exit 1; }
+	signoff extract signoff/aster.toml $(KIT_LATCH)
+	$(PY) -m aster_keeper lib $(KIT_LATCH) --corner typ_1p20V_25C --out build/lib_kit --prefix kit
+	$(PY) -m aster_keeper report $(CELLS) --lib build/lib/aster_typ_1p20V_25C.lib --kit-lib build/lib_kit/kit_typ_1p20V_25C.lib
+
 # extracted netlists, by signoff's own extraction
 extract: gds
 	signoff extract signoff/aster.toml $(CELLS) $(KIT_LATCH)
@@ -44,10 +70,10 @@ study: cells extract
 	$(PY) -m aster_keeper qcrit $(KIT_LATCH) $(filter-out $(STUDY_SIGNOFF_CELLS),$(CELLS)) --netlist extracted --corner all
 	$(PY) -m aster_keeper qcrit-tables --gds build/gds --made-by "$(MADE_BY)" --signoff-cells $(STUDY_SIGNOFF_CELLS)
 
-test: setup
+test: setup extract
 	$(PY) -m pytest -v
 
-signoff: cells
+signoff: views
 	signoff run signoff/aster.toml
 
 clean:

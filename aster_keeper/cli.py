@@ -77,6 +77,57 @@ def command_qcrit_tables(args):
         print(text, flush=True)
 
 
+def command_lib(args):
+    import pickle
+    from aster_keeper import characterise, liberty, size, spec, study
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    corners = [c.name for c in spec.corners()] if args.corner == "all" else [args.corner]
+    for corner_name in corners:
+        corner = spec.corner(corner_name)
+        cells = []
+        for name in args.cells:
+            netlist = study.netlist_path(name, "extracted")
+            if name in library.KIT_CELLS:
+                area = size.boundary(size.kit_gds(), name)
+            else:
+                area = size.boundary(Path(args.gds) / f"{name}.gds", name)
+            results = characterise.characterise(name, corner_name, netlist, Path("build/sim/char"), args.workers)
+            saved = Path("build/char") / corner_name / f"{name}.pickle"
+            saved.parent.mkdir(parents=True, exist_ok=True)
+            saved.write_bytes(pickle.dumps(results))
+            cells.append((name, round(area[0] * area[1], 4), results))
+        text = liberty.write_library(characterise.library(corner, cells), "`make lib` (aster_keeper.characterise)")
+        target = out / f"{args.prefix}_{corner_name}.lib"
+        target.write_text(text)
+        print(f"lib: {target}", flush=True)
+
+
+def command_verilog(args):
+    from aster_keeper import verilog
+    text = Path(args.lib).read_text()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells or list(library.CELLS):
+        timing = verilog.specify_timing(text, name)
+        model = verilog.latch_model(name, "D", "GATE", "Q", timing,
+                                    generator="`make verilog` (aster_keeper.verilog) from the typical Liberty")
+        (out / f"{name}.v").write_text(model)
+        print(f"verilog: {name} -> {out / f'{name}.v'}", flush=True)
+
+
+def command_report(args):
+    from aster_keeper import report
+    text = report.characterisation_report(args.corner, Path(args.lib), Path(args.kit_lib), args.cells or list(library.CELLS),
+                                          [f"{args.lib}: `make lib`", f"{args.kit_lib}: `make report`, the project's "
+                                           "characteriser on the kit latch's netlist from `signoff extract`",
+                                           f"kit's Liberty: sg13g2_stdcell_{args.corner}.lib of the kit"])
+    target = Path(args.out)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(text, flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aster-keeper", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -112,6 +163,26 @@ def main(argv=None):
     tables.add_argument("--signoff-cells", nargs="*", default=[])
     tables.add_argument("--made-by", default="make study")
     tables.set_defaults(run=command_qcrit_tables)
+    lib_parser = sub.add_parser("lib", help="characterise cells and write one Liberty library per corner")
+    lib_parser.add_argument("cells", nargs="+")
+    lib_parser.add_argument("--corner", default="all")
+    lib_parser.add_argument("--gds", default="build/gds")
+    lib_parser.add_argument("--out", default="build/lib")
+    lib_parser.add_argument("--prefix", default="aster")
+    lib_parser.add_argument("--workers", type=int, default=None)
+    lib_parser.set_defaults(run=command_lib)
+    verilog_parser = sub.add_parser("verilog", help="write the cells' Verilog models with specify delays")
+    verilog_parser.add_argument("cells", nargs="*")
+    verilog_parser.add_argument("--lib", default="build/lib/aster_typ_1p20V_25C.lib")
+    verilog_parser.add_argument("--out", default="build/verilog")
+    verilog_parser.set_defaults(run=command_verilog)
+    report_parser = sub.add_parser("report", help="the characterisation report against sg13g2_dlhq_1")
+    report_parser.add_argument("cells", nargs="*")
+    report_parser.add_argument("--corner", default="typ_1p20V_25C")
+    report_parser.add_argument("--lib", default="lib/aster_typ_1p20V_25C.lib")
+    report_parser.add_argument("--kit-lib", default="build/lib_kit/kit_typ_1p20V_25C.lib")
+    report_parser.add_argument("--out", default="study/characterisation_typ_1p20V_25C.md")
+    report_parser.set_defaults(run=command_report)
     from aster_keeper import spacing
     spacing.add_parser(sub)
     args = parser.parse_args(argv)

@@ -111,9 +111,10 @@ First review
 Second review
 -------------
 
-These cases were found by reading. R4 concerns the critical-charge bench, which
-is built, and was simulated and fixed there. R1 to R3 concern parts that are not
-built yet, so nothing was simulated for them: the rule below goes with the part,
+These cases were found by reading. R2 concerns the characteriser and R4 the
+critical-charge bench; both are built, and the cases were simulated and fixed
+there. R1 and R3 concern the block, which is not built yet, so nothing was
+simulated for them: the rule below goes with the part,
 and the case stands in signoff/pending until the part is built and the case is
 a row of the project's own configuration.
 
@@ -140,7 +141,15 @@ a row of the project's own configuration.
      - Setup is the least time at which the value is captured and Q's delay is
        within 10% of its table value; if signoff refuses that value, a 'tool:'
        row says so.
-     - not built yet (plan:review2:setup_with_delay)
+     - fixed in the characteriser (doc/characterisation.rst): setup, and the
+       minimum pulse width of GATE, are taken where the captured value's delay
+       is within 10% of its table delay. signoff's ``arcs`` check accepts the
+       values at both corners: the cell works at each and is disturbed 30%
+       short of it. The case held for the plan: on aster_latch_ref_1's
+       extracted netlist (typ_1p20V_25C, 18.6 ps edges) the bare capture limit
+       is 14.7 ps, where Q comes 130.0 ps after D against a table delay of 82.8
+       ps; at the stated 18.6 ps it comes after 90.3 ps
+       (tests/test_setup_rule.py keeps the case).
    * - R3
      - The fourth C-element raises the output request before it opens the fourth
        latch, so a receiver sampling on the request takes the old token.

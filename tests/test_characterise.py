@@ -1,0 +1,160 @@
+"""Characteriser: measurements on stored waveforms, searches, selections."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from aster_keeper import characterise, liberty, waves
+
+PROBES = characterise.PROBES
+
+
+def ramp_file(path, extra_rows=()):
+    """v(d) rises 0 to 1.2 V over 1 to 2 ns; v(q) falls 1.2 to 0 V over 1.5 to 2.5 ns.
+
+    Samples every 0.1 ns, and two more 1 fs either side of v(q)'s 50% crossing at 2.0 ns.
+    """
+    times = sorted({round(k * 0.1e-9, 15) for k in range(41)} | {2.0e-9 - 1e-15, 2.0e-9 + 1e-15})
+    rows = []
+    for t in times:
+        d = min(max((t - 1e-9) / 1e-9, 0), 1) * 1.2
+        q = (1 - min(max((t - 1.5e-9) / 1e-9, 0), 1)) * 1.2
+        rows.append(f"{t:.15e} {d:.12e} 1.2 {q:.12e} -1e-07 0 0")
+    path.write_text("\n".join(rows + list(extra_rows)) + "\n")
+    return path
+
+
+def test_delay_and_slew_known_answer(tmp_path):
+    wave = waves.read(ramp_file(tmp_path / "ramp.txt"), PROBES, 4e-9)
+    # d crosses 0.6 V at 1.5 ns, q at 2.0 ns; q's 80% (0.96 V) at 1.7 ns, 20% (0.24 V) at 2.3 ns
+    assert waves.delay(wave, "v(d)", "v(q)", 1.2, True, False) == pytest.approx(0.5e-9, abs=1e-15)
+    assert waves.slew(wave, "v(q)", 1.2, False) == pytest.approx(0.6e-9, abs=1e-15)
+    assert waves.slew(wave, "v(d)", 1.2, True) == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_crossing_just_past_a_sample():
+    time = [0.0, 1.0, 2.0]
+    assert waves.crossing(time, [0.0, 0.599999, 1.2], 0.6, True) == pytest.approx(1.0 + 1e-6 / 0.600001, rel=1e-9)
+    assert waves.crossing(time, [0.0, 0.600001, 1.2], 0.6, True) == pytest.approx(1.0 - 1e-6 / 0.600001, rel=1e-6)
+    # exactly on a sample counts as crossing there
+    assert waves.crossing(time, [0.0, 0.6, 1.2], 0.6, True) == pytest.approx(1.0)
+
+
+def test_never_crosses_fails(tmp_path):
+    wave = waves.read(ramp_file(tmp_path / "ramp.txt"), PROBES, 4e-9)
+    with pytest.raises(waves.MeasureError, match="never crosses"):
+        waves.delay(wave, "v(d)", "v(q)", 1.2, True, True)
+    with pytest.raises(waves.MeasureError, match="never crosses"):
+        waves.slew(wave, "v(gate)", 1.2, True)
+    with pytest.raises(waves.MeasureError, match="never crosses"):
+        waves.crossing([0.0, 1.0], [0.0, 0.5999], 0.6, True)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("4.1e-09 0 1.2 0 0 0", "columns"),
+    ("4.1e-09 0 1.2 0 0 x 0", "does not parse"),
+    ("4.1e-09 0 1.2 nan 0 0 0", "not finite"),
+    ("3.9e-09 0 1.2 0 0 0 0", "back in time"),
+])
+def test_garbled_waveform_fails(tmp_path, row, message):
+    with pytest.raises(waves.MeasureError, match=message):
+        waves.read(ramp_file(tmp_path / "ramp.txt", [row]), PROBES, 4e-9)
+
+
+def test_short_or_missing_waveform_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="stops at"):
+        waves.read(ramp_file(tmp_path / "ramp.txt"), PROBES, 5e-9)
+    with pytest.raises(waves.MeasureError, match="wrote no waveform"):
+        waves.read(tmp_path / "none.txt", PROBES, 4e-9)
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(waves.MeasureError, match="holds no waveform"):
+        waves.read(tmp_path / "empty.txt", PROBES, 4e-9)
+
+
+def test_integral_and_excursion(tmp_path):
+    wave = waves.read(ramp_file(tmp_path / "ramp.txt"), PROBES, 4e-9)
+    # v(d) integrates to 0.6 V over its 1 ns ramp and 1.2 V over each ns after it
+    assert waves.integral(wave, "v(d)", 0, 3e-9) == pytest.approx(0.6e-9 + 1.2e-9, rel=1e-9)
+    assert waves.excursion(wave, "v(q)", 1.2, 0, 1.9e-9) == pytest.approx(0.48, rel=1e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.integral(wave, "v(d)", 0, 5e-9)
+
+
+# the capture-boundary search
+
+def test_boundary_just_past_its_limit():
+    limit = 37.25e-12
+    found = characterise.bisect(lambda gap: gap >= limit, -1e-9, 1e-9)
+    print(f"limit {limit:.4e} s, found {found:.4e} s")
+    assert limit <= found <= limit + characterise.RESOLUTION
+    # a limit just past the found value moves it
+    later = characterise.bisect(lambda gap: gap >= found + 0.6e-12, -1e-9, 1e-9)
+    assert later > found
+
+
+def test_undecided_search_fails():
+    with pytest.raises(characterise.CharacteriseError, match="lower end"):
+        characterise.bisect(lambda gap: True, -1e-9, 1e-9)
+    with pytest.raises(characterise.CharacteriseError, match="upper end"):
+        characterise.bisect(lambda gap: False, -1e-9, 1e-9)
+    with pytest.raises(characterise.CharacteriseError, match="did not narrow"):
+        characterise.bisect(lambda gap: gap >= 0, -1e-9, 1e-9, steps=5)
+
+
+@pytest.mark.parametrize("first, second", [(68.7e-12, 70.1e-12), (70.1e-12, 68.7e-12)])
+def test_larger_in_both_orders(first, second):
+    assert characterise.larger(first, second) == 70.1e-12
+
+
+def test_pulse_width_takes_the_larger_edge():
+    results = [(("pulse", g, rising), value, 1) for g, rising, value in
+               [(0.0186, True, 50e-12), (0.0186, False, 60e-12), (1.263, True, 2.2e-9), (1.263, False, 2.1e-9)]]
+    by_job = {job: value for job, value, _ in results}
+    width = [characterise.larger(by_job[("pulse", g, True)], by_job[("pulse", g, False)]) for g in (0.0186, 1.263)]
+    assert width == [60e-12, 2.2e-9]
+
+
+# stimulus
+
+def test_pwl_points():
+    text = characterise.pwl(0, [characterise.Edge("d", 1e-9, True, 0.06e-9)], 1.2)
+    assert text == "0.000000e+00 0 9.500000e-10 0 1.050000e-09 1.2"
+
+
+def test_pwl_refuses_bad_edges():
+    with pytest.raises(characterise.CharacteriseError, match="from the same level"):
+        characterise.pwl(1, [characterise.Edge("d", 1e-9, True, 0.06e-9)], 1.2)
+    with pytest.raises(characterise.CharacteriseError, match="overlap"):
+        characterise.pwl(0, [characterise.Edge("d", 1e-9, True, 0.6e-9), characterise.Edge("d", 1.2e-9, False, 0.6e-9)], 1.2)
+
+
+# a second computation: GATE's pin capacitance against the gate area
+
+def oxide(name):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+    found = re.search(rf"toxo\s*=\s*'([0-9.e+-]+)\*sg13g2_lv_{name}_toxo'", kit.read_text())
+    assert found, f"no toxo for {name} in {kit}"
+    return float(found[1])
+
+
+def test_gate_capacitance_against_gate_area():
+    """GATE drives one inverter, NMOS 0.50 um and PMOS 0.74 um wide, L = 0.13 um."""
+    epsilon = 8.854e-12 * 3.9
+    hand = (epsilon / oxide("nmos") * 0.50e-6 * 0.13e-6 + epsilon / oxide("pmos") * 0.74e-6 * 0.13e-6)
+    text = Path("lib/aster_typ_1p20V_25C.lib").read_text()
+    cell = [g for g in liberty.parse(text).groups if g.kind == "cell" and g.arguments == ["aster_latch_ref_1"]][0]
+    pin = [g for g in cell.groups if g.kind == "pin" and g.arguments == ["GATE"]][0]
+    stated = float(pin.attributes["capacitance"][0]) * 1e-12
+    print(f"GATE: Liberty {stated * 1e15:.3f} fF, hand calculation Cox W L {hand * 1e15:.3f} fF")
+    assert 0.8 * hand <= stated <= 1.25 * hand
+
+
+def test_search_widens_a_lower_end_that_works():
+    limit = -0.3e-9
+    found = characterise.bisect(lambda gap: gap >= limit, -0.06e-9, 1e-9)
+    assert limit <= found <= limit + characterise.RESOLUTION
+    with pytest.raises(characterise.CharacteriseError, match="still works after 2 widenings"):
+        characterise.bisect(lambda gap: gap >= -100e-9, -0.06e-9, 1e-9, widen=2)

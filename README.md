@@ -35,8 +35,21 @@ because this machine's default is sky130A; the Makefile sets it for you.
 | `make test` | pytest |
 | `make cells` | GDS into build/gds and LEF into build/lef |
 | `make lef` | rewrites the committed lef/ from the GDS |
+| `make lib` | characterises the cells at both corners and rewrites lib/ |
+| `make verilog` | rewrites verilog/, with specify delays from the typical Liberty |
+| `make report` | characterises sg13g2_dlhq_1 the same way and writes study/characterisation_typ_1p20V_25C.md |
 | `make extract` | `signoff extract`, into build/extracted |
 | `make signoff` | `signoff run signoff/aster.toml`, whole |
+
+## Views
+
+| view | file |
+| --- | --- |
+| schematic and CDL | cells/NAME.spice, written by hand |
+| layout | build/gds/NAME.gds, from aster_keeper/layout/NAME.py (`make gds`; never committed) |
+| LEF | lef/NAME.lef, lef/aster_site.lef |
+| Liberty | lib/aster_typ_1p20V_25C.lib, lib/aster_slow_1p08V_125C.lib |
+| Verilog | verilog/NAME.v |
 
 ## Tools you need
 
@@ -61,6 +74,7 @@ c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3); none had to be replaced.
 | doc/layout.rst | the layout engine and the DRC results that chose it |
 | doc/sizing.rst | device sizes of each cell |
 | doc/qcrit.rst | the critical-charge bench, its search, its guards and results |
+| doc/characterisation.rst | the characteriser, its constraint rules and results |
 | doc/spacing.rst | the least spacing between storage-node diffusions |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each |
 | doc/budget.rst | CI stages with measured wall time |
