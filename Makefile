@@ -73,7 +73,8 @@ study: cells extract
 test: setup extract
 	$(PY) -m pytest -v
 
-signoff: views
+# after `make views`, which builds what signoff judges
+signoff: setup
 	signoff run signoff/aster.toml
 
 clean:
