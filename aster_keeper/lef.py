@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from aster_keeper.gds import read_cell
 from aster_keeper.technology import LAYERS
 from aster_keeper.layout import template as tp
 
@@ -36,24 +37,9 @@ def _rects(region: db.Region, dbu: float):
     return [" ".join(_um(v, dbu) for v in (b.left, b.bottom, b.right, b.top)) for b in boxes]
 
 
-def read_cell(gds: Path, name: str):
-    """The cell's layout; fails on a missing file or cell."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"there is no GDS file {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds} cannot be read: {error}") from error
-    if not layout.has_cell(name):
-        raise LefError(f"{gds} holds no cell {name}")
-    return layout, layout.cell(name)
-
-
 def macro(gds: Path, name: str, directions: dict) -> str:
     """The LEF MACRO of one cell. directions maps each signal pin to INPUT or OUTPUT."""
-    layout, cell = read_cell(gds, name)
+    layout, cell = read_cell(gds, name, LefError)
     dbu = layout.dbu
 
     def region(key):

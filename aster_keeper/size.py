@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from aster_keeper.gds import read_cell
 from aster_keeper.library import KIT_LATCH
 from aster_keeper.technology import LAYERS
 
@@ -26,15 +27,9 @@ def kit_gds() -> Path:
 
 def boundary(gds: Path, name: str):
     """(width, height) in um of a cell's prBoundary."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SizeError(f"there is no GDS file {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    if not layout.has_cell(name):
-        raise SizeError(f"{gds} holds no cell {name}")
+    layout, cell = read_cell(gds, name, SizeError)
     index = layout.find_layer(*LAYERS["prBoundary"])
-    box = db.Region() if index is None else db.Region(layout.cell(name).shapes(index))
+    box = db.Region() if index is None else db.Region(cell.shapes(index))
     if box.is_empty():
         raise SizeError(f"{name} has no prBoundary in {gds}")
     bbox = box.bbox()

@@ -22,6 +22,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from aster_keeper.gds import read_cell
 from aster_keeper.library import CELLS, KIT_LATCH, cell as library_cell
 from aster_keeper.technology import LAYERS
 
@@ -109,16 +110,7 @@ class _Extraction:
     """Netlist extraction of one cell, with its drain diffusion layers."""
 
     def __init__(self, gds, cell):
-        gds = Path(gds)
-        if not gds.is_file():
-            raise SpacingError(f"there is no GDS file {gds}")
-        layout = db.Layout()
-        try:
-            layout.read(str(gds))
-        except RuntimeError as error:
-            raise SpacingError(f"cannot read GDS {gds}: {error}") from error
-        if not layout.has_cell(cell):
-            raise SpacingError(f"{gds} holds no cell {cell}")
+        layout, _ = read_cell(gds, cell, SpacingError)
         self.layout = layout
         self.lvs = lvs = db.LayoutVsSchematic(db.RecursiveShapeIterator(layout, layout.cell(cell), []))
 

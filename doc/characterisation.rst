@@ -57,6 +57,11 @@ leakage                  static power from all sources in the six states of     
                          D, GATE and Q
 =======================  ======================================================  ==========================
 
+The plan asks for grid points to be added where a table bends sharply. The
+characteriser does not add any yet (signoff/pending, plan:char:bend_points);
+signoff's ``arcs`` check compares each table at its sharp bends too, and
+aster_latch_ref_1's tables pass there at both corners.
+
 Constraints
 -----------
 

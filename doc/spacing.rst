@@ -75,8 +75,8 @@ Results
 
 Run on 2026-12-19 with::
 
-    .venv/bin/python -m aster_keeper gds aster_latch_ref_1 --out /tmp/aster-spacing/gds
-    .venv/bin/python -c "from aster_keeper import spacing; print(spacing.report('/tmp/aster-spacing/gds', ['aster_latch_ref_1']), end='')"
+    make gds
+    .venv/bin/python -m aster_keeper spacing
 
 =================  ============  ============
 cell               spacing (um)  between

@@ -125,7 +125,7 @@ def test_garbled_gds_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream file" * 4)
     print("measuring a garbled GDS", flush=True)
-    with pytest.raises(spacing.SpacingError, match="cannot read GDS"):
+    with pytest.raises(spacing.SpacingError, match="cannot be read"):
         spacing.storage_spacing(garbled, schematic, "pair", ["A", "B"])
 
 

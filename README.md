@@ -78,3 +78,4 @@ c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3); none had to be replaced.
 | doc/spacing.rst | the least spacing between storage-node diffusions |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each |
 | doc/budget.rst | CI stages with measured wall time |
+| doc/block.rst | the Muller-pipeline block and the rules it must keep (not built yet) |
