@@ -15,8 +15,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from aster_keeper import spec as specification
+from aster_keeper import kit, spec as specification
 
+# pipe mode's prompt, which echoes each command line
+PROMPT = re.compile(r"^\s*ngspice \d+ -> ")
 # lines that make a run worthless
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|\berror:|failed!|simulation\(s\) aborted|timestep too small|"
                    r"no such command|no such variable|unable to open|could not find|undefined parameter|"
@@ -29,13 +31,7 @@ class SimulationError(RuntimeError):
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        raise SimulationError(f"there is no ihp-sg13g2 kit in {root}")
-    return kit
+    return kit.kit_root(SimulationError)
 
 
 def header(corner: "specification.Corner") -> str:
@@ -59,9 +55,12 @@ def environment():
 
 
 def errors(text):
-    """The lines of ngspice's output that void a run."""
-    return [line.strip() for line in text.splitlines()
-            if ERROR.search(line) and not line.lstrip().startswith(("ngspice", "echo"))]
+    """The lines of ngspice's output that void a run.
+
+    A prompt line echoes the command that was sent, and the commands hold
+    none of the error words, so a prompt is taken off and the rest checked.
+    """
+    return [line.strip() for line in text.splitlines() if ERROR.search(PROMPT.sub("", line))]
 
 
 class Session:

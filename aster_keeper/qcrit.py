@@ -215,9 +215,10 @@ def parse_step(output: str, phase: str, index: int, charge: float, corner, strik
         raise BenchError(f"status line does not parse: {lines[0]}")
     try:
         number = {key: float(values[key]) for key in STEP_KEYS[2:]}
+        index_printed = int(values["index"])
     except ValueError as error:
         raise BenchError(f"status line does not parse: {lines[0]}") from error
-    if values["phase"] != phase or int(values["index"]) != index or not math.isclose(number["q"], charge, rel_tol=1e-6):
+    if values["phase"] != phase or index_printed != index or not math.isclose(number["q"], charge, rel_tol=1e-6):
         raise BenchError(f"status line is not the step asked for: {lines[0]}")
     delivered = number["delivered"] * strike.polarity
     if abs(delivered - charge) > pulse.charge_tolerance * charge:

@@ -6,10 +6,10 @@ the project's Liberty, the project's characteriser run on the kit latch's
 extracted netlist, and the kit's own Liberty.
 """
 
-import os
 from pathlib import Path
 
 from aster_keeper import liberty
+from aster_keeper.kit import kit_root
 
 # (transition ns, load pF): points on both the project's and the kit's grids
 POINTS = [(0.0186, 0.001), (0.0966, 0.0234), (0.3294, 0.0648)]
@@ -20,10 +20,7 @@ class ReportError(RuntimeError):
 
 
 def kit_liberty(corner_name: str) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReportError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner_name}.lib"
+    return kit_root(ReportError) / "libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner_name}.lib"
 
 
 def figures(text: str, cell: str):

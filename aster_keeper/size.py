@@ -4,12 +4,12 @@ Width and height are read from each cell's prBoundary in its GDS, the
 kit latch's from the kit's GDS.
 """
 
-import os
 from pathlib import Path
 
 import klayout.db as db
 
 from aster_keeper.gds import read_cell
+from aster_keeper.kit import kit_root
 from aster_keeper.library import KIT_LATCH
 from aster_keeper.technology import LAYERS
 
@@ -19,10 +19,7 @@ class SizeError(ValueError):
 
 
 def kit_gds() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizeError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+    return kit_root(SizeError) / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 
 
 def boundary(gds: Path, name: str):

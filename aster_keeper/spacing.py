@@ -23,6 +23,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aster_keeper.gds import read_cell
+from aster_keeper.kit import kit_root
 from aster_keeper.library import CELLS, KIT_LATCH, cell as library_cell
 from aster_keeper.technology import LAYERS
 
@@ -275,10 +276,7 @@ def storage_spacing(gds, schematic, cell, nodes) -> Spacing:
 # kit latch and command line
 def kit_paths():
     """(GDS, CDL) of the kit's standard cells."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpacingError("PDK_ROOT is not set")
-    library = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    library = kit_root(SpacingError) / "libs.ref" / "sg13g2_stdcell"
     return library / "gds" / "sg13g2_stdcell.gds", library / "cdl" / "sg13g2_stdcell.cdl"
 
 

@@ -282,3 +282,15 @@ def test_stack_node_that_recovers_counts_as_flip(tmp_path):
     assert found.outcome == "flip"
     assert last.flipped
     assert last.values["node_late"] < TYPICAL.vdd / 2  # k recovered, x and Q did not
+
+
+def test_error_after_a_prompt_is_caught():
+    from aster_keeper.ngspice import errors
+    assert errors("ngspice 8 -> echo STEP q=1e-15\nSTEP q=1e-15\n") == []
+    assert errors("ngspice 9 -> Error: measure  x  find(AT) : out of interval\n")
+    assert errors("ngspice 9 -> meas tran x find v(q) at=9n failed!\n")
+
+
+def test_garbled_index_fails():
+    with pytest.raises(qcrit.BenchError, match="does not parse"):
+        qcrit.parse_step(status(index="x"), "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
