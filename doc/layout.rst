@@ -40,8 +40,8 @@ Choosing the engine
 The plan left two choices for the half-row engine: c4m-flexcell on a canvas
 tuned to 3.78 um, or the project's own column placer. Both drew an inverter, a
 transmission gate and a clocked inverter in a 3.78 um half row (0.48 um grid,
-0.44 um rails), and the kit's KLayout DRC judged them (run_drc.py with its
-extra rules, density off), on 2026-12-19.
+0.44 um rails), and the kit's KLayout DRC judged them. The table gives the
+rules each cell broke.
 
 ==========================  ==============================  ===========================  ===========================
 engine and canvas           inverter                        transmission gate            clocked inverter
@@ -62,10 +62,19 @@ flexcell, c4m's own 5.31    none                            none                
 um canvas (control)
 ==========================  ==============================  ===========================  ===========================
 
-The column placer's row comes from ``python probes/column_placer.py RUN_FOLDER``
-and the flexcell rows from ``python probes/flexcell_canvas.py RUN_FOLDER --jobs
-2``; probes/flexcell_canvas.md gives every canvas setting and the violation
-counts. Flexcell always draws a 0.30 um well tap under each rail, and no canvas
+The table comes from one run on 2026-12-19 of the probe scripts
+probes/column_placer.py and probes/flexcell_canvas.py as they were at commit
+8b1a963 ("Template, column placer and aster_latch_ref_1 through signoff"). At
+that commit each script ran the kit's KLayout deck, run_drc.py, on every cell
+it drew, with the deck's extra rules on and density off, and counted the
+violations per rule. The probe scripts now only draw the layouts and write
+their GDS cells into the run folder you give them; DRC evidence for these
+cells, if it is needed again, comes from the project's sign-off command,
+``signoff``, not from a wrapper of the deck. The note *Flexcell canvas probe*
+gives every canvas setting (section Canvases tried) and the violation counts
+of that run (section Results).
+
+Flexcell always draws a 0.30 um well tap under each rail, and no canvas
 setting moves it; with 0.44 um rails that tap overlaps the devices. It needs
 rails of at least 1.12 um, which the template cannot take. Without those taps
 its cells need tap cells in the row (LU.a, LU.b), against the template's tap

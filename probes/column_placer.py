@@ -1,16 +1,16 @@
-"""Probe: the column placer's inverter, transmission gate and clocked inverter.
-
-Draws each test circuit in the bottom half row (3.78 um, 0.48 um grid,
-0.44 um rails) of the double-height template, with the top half empty,
-runs the kit's KLayout DRC on it, and prints the rules broken per cell.
+"""Probe: column placer test cells.
 
     python probes/column_placer.py RUN_FOLDER
+
+Draws an inverter, a transmission gate and a clocked inverter in the bottom
+half row (3.78 um, 0.48 um grid, 0.44 um rails) of the double-height template,
+with the top half empty, and writes each as one GDS cell into RUN_FOLDER.
+DRC evidence for these cells, if it is needed again, comes from the project's
+sign-off command (signoff), not from a wrapper of the kit's deck.
 """
 
-import subprocess
 import sys
 from pathlib import Path
-from xml.etree import ElementTree
 
 from aster_keeper.layout.columns import HalfRow, assemble, write_gds
 
@@ -65,39 +65,14 @@ def clocked_inverter():
     return "probe_clocked_inverter", 2.40, half
 
 
-def drc(gds, name, folder):
-    """Rules broken, {rule: count}, from the kit's deck with its extra rules."""
-    import os
-    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    run = folder / f"drc_{name}"
-    done = subprocess.run([sys.executable, str(deck), f"--path={gds}", f"--topcell={name}",
-                           f"--run_dir={run}", "--no_density"], capture_output=True, text=True)
-    reports = list(run.glob("*_full.lyrdb"))
-    if not reports:
-        raise RuntimeError(f"the DRC of {name} wrote no report:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    root = ElementTree.parse(reports[0]).getroot()
-    items = root.find("items")
-    if items is None:
-        raise RuntimeError(f"the DRC report of {name} has no items section")
-    counts = {}
-    for item in items.findall("item"):
-        rule = (item.findtext("category") or "").strip("'")
-        if not rule:
-            raise RuntimeError(f"the DRC report of {name} has an item with no rule")
-        counts[rule] = counts.get(rule, 0) + 1
-    return counts
-
-
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    print("| cell | width um | rules broken |\n| --- | --- | --- |")
+    print("| cell | width um | GDS |\n| --- | --- | --- |")
     for build in (inverter, transmission_gate, clocked_inverter):
         name, width, half = build()
         gds = write_gds(assemble(name, width, half, HalfRow()), folder / f"{name}.gds")
-        counts = drc(gds, name, folder)
-        broken = ", ".join(f"{rule} ({count})" for rule, count in sorted(counts.items())) or "none"
-        print(f"| {name} | {width:.2f} | {broken} |", flush=True)
+        print(f"| {name} | {width:.2f} | {gds} |", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,25 +1,19 @@
-"""Flexcell canvas DRC probe.
+"""Probe: flexcell canvas cells.
+
+Usage:
+    .venv/bin/python probes/flexcell_canvas.py RUN_FOLDER [--canvas NAME]...
 
 Draws an inverter, a transmission gate and a clocked inverter with
 c4m-flexcell on c4m's own IHP SG13G2 canvas (the control) and on tuned
-3.78 um canvases, writes one GDS file per cell and canvas into GDS_FOLDER,
-runs the kit's KLayout DRC deck on each (run folders and logs go there too)
-and prints the rules broken per cell and canvas. For canvases whose cells
-carry no well taps it also checks a row: flexcell's tap cell, then the
-three cells abutted.
-
-Usage:
-    .venv/bin/python probes/flexcell_canvas.py GDS_FOLDER [--canvas NAME]...
-        [--no-drc] [--jobs N]
+3.78 um canvases, and writes one GDS file per cell and canvas into
+RUN_FOLDER. For canvases whose cells carry no well taps it also writes a
+row: flexcell's tap cell, then the three cells abutted. DRC evidence for
+these cells, if it is needed again, comes from the project's sign-off
+command (signoff), not from a wrapper of the kit's deck.
 """
 import argparse
-import os
-import subprocess
 import sys
-import time
 import traceback
-import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from klayout.db import CellInstArray, Trans
@@ -60,9 +54,6 @@ CANVAS_SETTINGS = {
                     well_edge_height=1.89),
 }
 CANVASES_WITHOUT_RAIL_TAPS = {"tuned_4", "tuned_5"}
-
-DRC_SCRIPT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-              / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
 
 
 # Transmission gate
@@ -348,99 +339,33 @@ def build_gds(canvas_name, gds_folder):
     return results
 
 
-def count_violations(lyrdb_path):
-    """Count <item> per rule category in a KLayout report database."""
-    root = ElementTree.parse(lyrdb_path).getroot()
-    counts = {}
-    for item in root.iter("item"):
-        category = item.findtext("category", "").strip("'\"")
-        counts[category] = counts.get(category, 0) + 1
-    return counts
-
-
-def run_drc(canvas_name, cell_name, gds_path, run_folder):
-    """Run the kit deck on one cell; return (counts or error text, seconds)."""
-    run_dir = run_folder / f"{canvas_name}_{cell_name}"
-    command = [
-        "python3", str(DRC_SCRIPT), f"--path={gds_path}",
-        f"--topcell={cell_name}", f"--run_dir={run_dir}", "--no_density",
-    ]
-    print(f"  DRC start {canvas_name}/{cell_name}", flush=True)
-    start = time.monotonic()
-    with open(run_folder / f"{canvas_name}_{cell_name}.log", "w") as log:
-        process = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        result = f"DRC gave no report (exit {process.returncode})"
-    else:
-        result = count_violations(reports[0])
-    print(f"  DRC done  {canvas_name}/{cell_name} in {seconds:.0f} s: "
-          f"{format_counts(result)}", flush=True)
-    return result, seconds
-
-
-def format_counts(result):
-    if isinstance(result, str):
-        return result
-    if not result:
-        return "none"
-    return ", ".join(f"{rule} {count}" for rule, count in sorted(result.items()))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds_folder", type=Path)
+    parser.add_argument("run_folder", type=Path)
     parser.add_argument("--canvas", action="append", choices=CANVAS_SETTINGS,
-                        help="canvas to probe (default: all)")
-    parser.add_argument("--no-drc", action="store_true",
-                        help="only build and write GDS")
-    parser.add_argument("--jobs", type=int, default=1,
-                        help="DRC runs at once (at most 2)")
+                        help="canvas to draw (default: all)")
     arguments = parser.parse_args()
 
     canvases = arguments.canvas or list(CANVAS_SETTINGS)
-    gds_folder = arguments.gds_folder.resolve()
-    gds_folder.mkdir(parents=True, exist_ok=True)
+    run_folder = arguments.run_folder.resolve()
+    run_folder.mkdir(parents=True, exist_ok=True)
 
     # build and export
     built = {}
     for canvas_name in canvases:
         print(f"Building cells on canvas {canvas_name}", flush=True)
-        built[canvas_name] = build_gds(canvas_name, gds_folder)
-    if arguments.no_drc:
-        return 0
-
-    # kit DRC
-    jobs = []
-    for canvas_name, results in built.items():
-        for cell_name, result in results.items():
-            if isinstance(result, Path):
-                jobs.append((canvas_name, cell_name, result))
-    print(f"Running kit DRC on {len(jobs)} cells", flush=True)
-    with ThreadPoolExecutor(max_workers=max(1, min(2, arguments.jobs))) as pool:
-        futures = {
-            (canvas_name, cell_name): pool.submit(
-                run_drc, canvas_name, cell_name, path, gds_folder)
-            for canvas_name, cell_name, path in jobs
-        }
-    seconds = {}
-    for key, future in futures.items():
-        built[key[0]][key[1]], seconds[key] = future.result()
+        built[canvas_name] = build_gds(canvas_name, run_folder)
 
     # table
     print()
-    print("| canvas | cell | DRC time (s) | rules broken (violations) |")
-    print("| --- | --- | --- | --- |")
+    print("| canvas | cell | GDS or error |")
+    print("| --- | --- | --- |")
     for canvas_name, results in built.items():
         for cell_name in (*CELL_BUILDERS, ROW_NAME):
             if cell_name == ROW_NAME and canvas_name not in CANVASES_WITHOUT_RAIL_TAPS:
                 continue
             result = results.get(cell_name, "not built")
-            time_text = (f"{seconds[(canvas_name, cell_name)]:.0f}"
-                         if (canvas_name, cell_name) in seconds else "-")
-            print(f"| {canvas_name} | {cell_name} | {time_text} | "
-                  f"{format_counts(result)} |")
+            print(f"| {canvas_name} | {cell_name} | {result} |")
     return 0
 
 

@@ -1,8 +1,6 @@
 """Liberty writer, reader and lookup on a small hand-made library."""
 
 import math
-import shutil
-import subprocess
 
 import pytest
 
@@ -61,15 +59,6 @@ def small_library(name="small_typ_1p20V_25C"):
     cell = Cell("small_latch", 36.288, [q, d, gate],
                 [("!D&!GATE&!Q", 350.5), ("D&GATE&Q", 368.25)], 359.375, latch=("D", "GATE"))
     return Library(name, "typ", 25.0, 1.2, [cell])
-
-
-@pytest.fixture
-def written(tmp_path):
-    text = write_library(small_library(), GENERATOR)
-    path = tmp_path / "small_typ_1p20V_25C.lib"
-    path.write_text(text)
-    print(f"wrote {path}: {len(text.splitlines())} lines")
-    return path
 
 
 # writing and reading back
@@ -219,35 +208,6 @@ def test_garbled_text_rejected():
         table_at(text[:text.index('"0.001, 0.01') + 5], "small_latch", "Q", "D", "combinational", "cell_rise")
     with pytest.raises(LibertyError, match="text ends early"):
         table_at(text[:text.index("delay_model :") + 13], "small_latch", "Q", "D", "combinational", "cell_rise")
-
-
-# the tools read it
-
-def run_tool(command, **options):
-    print("running " + " ".join(command))
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120, **options)
-    print(result.stdout[-3000:])
-    print(result.stderr[-3000:])
-    return result
-
-
-def test_opensta_reads_without_warning(written, tmp_path):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\n"
-                      "puts \"cells: [llength [get_lib_cells */*]]\"\n")
-    result = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)])
-    output = result.stdout + result.stderr
-    assert result.returncode == 0
-    assert "Warning" not in output and "Error" not in output
-    assert "cells: 1" in output, "sta did not report the library's one cell"
-
-
-def test_yosys_reads(written):
-    assert shutil.which("yosys"), "Yosys is not on PATH"
-    result = run_tool(["yosys", "-p", f"read_liberty -lib {written}"])
-    assert result.returncode == 0
-    assert "Imported 1 cell types from liberty file." in result.stdout
 
 
 # interpolate

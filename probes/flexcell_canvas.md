@@ -1,9 +1,9 @@
 # Flexcell canvas probe
 
-Run on 2026-12-19 with c4m-flexcell 0.4.7, PDKMaster 0.12.1,
+This note tells you whether c4m-flexcell can draw clean cells on a 3.78 um
+canvas for the half-row layout engine. Its violation counts come from the run
+named under Results, made with c4m-flexcell 0.4.7, PDKMaster 0.12.1,
 c4m-pdk-ihpsg13g2 0.1.3, pdkmaster-io-klayout 0.1.8 and KLayout 0.30.12.
-This probe tells you whether c4m-flexcell can draw clean cells on a 3.78 um
-canvas for the half-row layout engine.
 
 **Answer: not as flexcell ships.** Flexcell draws a well tap under each
 supply rail in every cell. With 0.44 um rails the tap overlaps the
@@ -60,25 +60,20 @@ device terminals and nets are as listed above. LVS was not run.
 
 ```
 cd /work/main
-.venv/bin/python probes/flexcell_canvas.py /tmp/aster-probe-flexcell/final --jobs 2
+.venv/bin/python probes/flexcell_canvas.py RUN_FOLDER
 ```
 
 The script:
 
 1. builds the three cells on each canvas;
-2. writes `CANVAS_CELL.gds` with pdkmaster-io-klayout's `export2db`;
-3. runs the kit deck on each cell as shown below;
-4. counts `<item>` per category in the `*_full.lyrdb` it writes;
-5. prints the table.
+2. writes `CANVAS_CELL.gds` into RUN_FOLDER with pdkmaster-io-klayout's
+   `export2db`, and `CANVAS_row.gds` for tuned_4 and tuned_5;
+3. prints a table of the files written, or of the error for a cell that
+   failed to build.
 
-```
-python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-    --path=CELL.gds --topcell=CELL --run_dir=RUN_DIR --no_density
-```
-
-The extra rules stay on, so LU.a and LU.b are checked. Run folders and logs
-go into the GDS folder. Use `--canvas NAME` (repeatable) to run a subset and
-`--no-drc` to only write GDS. `--jobs` is capped at 2.
+Use `--canvas NAME` (repeatable) to draw a subset. The script runs no DRC.
+DRC evidence for these cells, if it is needed again, comes from the project's
+sign-off command, `signoff`, not from a wrapper of the kit's deck.
 
 ## Canvases tried
 
@@ -103,8 +98,19 @@ this canvas it draws pSD over its own n tap.
 
 ## Results
 
-Violation counts from the kit deck, one DRC at a time or two at once on
-8 cores.
+The counts below come from one run on 2026-12-19 of
+probes/flexcell_canvas.py as it was at commit 8b1a963 ("Template, column
+placer and aster_latch_ref_1 through signoff"), one DRC at a time or two at
+once on 8 cores. That version of the script ran the kit's KLayout deck on each
+cell, with its extra rules on (so LU.a and LU.b were checked) and density off:
+
+```
+python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+    --path=CELL.gds --topcell=CELL --run_dir=RUN_DIR --no_density
+```
+
+and counted `<item>` per category in the `*_full.lyrdb` the deck wrote. The
+script now only draws the cells, so running it does not reproduce this table.
 
 | canvas | cell | width (um) | DRC (s) | rules broken (violations) |
 | --- | --- | --- | --- | --- |
@@ -129,7 +135,7 @@ Violation counts from the kit deck, one DRC at a time or two at once on
 | tuned_5 | clkinv_x1 | 2.40 | 20 | LU.a 1, LU.b 1 |
 | tuned_5 | row | 7.20 | 22 | pSD.d 1 |
 
-A single-cell DRC takes 16–22 s. The full run (21 DRCs, two at a time) took
+A single-cell DRC took 16–22 s. The full run (21 DRCs, two at a time) took
 3 min 10 s.
 
 ## What the errors mean
@@ -161,14 +167,13 @@ A single-cell DRC takes 16–22 s. The full run (21 DRCs, two at a time) took
   minimum. Expect this to need a canvas change or a post-edit.
 - **Rail width between 1.00 and 1.12 um.** Not run. 1.12 um comes from the
   arithmetic above, and the control canvas confirms it.
-- **LVS, antenna and density.** Not run. Density was off (`--no_density`) as
-  the brief asked.
+- **LVS, antenna and density.** Not run. Density was off (`--no_density`).
 - **Widths other than 0.50/0.70 and 0.78.** Not tried.
 - **Your own tap cell.** The probe did not write one, so it does not show
   that a clipped tap cell clears pSD.d.
 - **venv rebuilt during the probe.** The DRC results above come from the
   venv as it was at 20:32 UTC. Just after that run, other work rebuilt
   `/work/main/.venv`, and pdkmaster, c4m and klayout were missing for a
-  short time. They came back at the same versions. The probe then rebuilt
-  the control and tuned_5 cells without error (`--no-drc`). The DRC was not
-  rerun on those rebuilt cells.
+  short time. They came back at the same versions. The probe script then
+  rebuilt the control and tuned_5 cells without error, with its `--no-drc`
+  option of that commit. The DRC was not rerun on those rebuilt cells.
