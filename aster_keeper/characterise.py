@@ -7,10 +7,12 @@ ngspice, and fills the Liberty data model of aster_keeper.liberty.
 Inputs are straight ramps whose 20 to 80% time is the table's transition,
 as signoff drives them. Delays run from 50% to 50%, slews from 20% to
 80%. Each transient runs with ngspice's own step control and a maximum
-step of a twentieth of its input transition, writes its waveforms with
-``wrdata``, and is measured here (aster_keeper.waves). One ngspice
-process runs all transients of a job with ``alter``; a pool of workers
-runs the jobs, each in its own folder.
+step of 50 ps: ngspice puts a time point on every corner of the input
+ramps, and its truncation-error control takes short steps wherever a
+node moves, so the step limit only matters where nothing happens. Each
+transient writes its waveforms with ``wrdata``, and is measured here
+(aster_keeper.waves). One ngspice process runs all transients of a job
+with ``alter``; a pool of workers runs the jobs, each in its own folder.
 
 Constraints follow the capture boundary with the delay rule of the
 second review (case R2): setup is the least time from a D edge to GATE
@@ -19,7 +21,11 @@ of the delay with GATE held high; the minimum pulse width of GATE is the
 least high pulse after which Q takes the new value with its GATE to Q
 delay within 10% of a long pulse's; hold is the least time from GATE
 falling to a D edge at which Q keeps its value, moving no more than 10%
-of the supply.
+of the supply. Each search interpolates between the margins of its
+bracket's ends (how far the delay or the disturbance lies from its
+limit) and falls back to halving the bracket where a margin cannot be
+measured or the bracket shrinks too slowly; both ends of the final
+bracket are simulated.
 """
 
 import math
@@ -42,8 +48,11 @@ DELAY_PUSH_OUT = 0.10      # a captured value is late by no more than this share
 HOLD_DISTURBANCE = 0.10    # a held Q moves by no more than this share of the supply
 SETTLED = 0.9              # a value is taken when Q is within 10% of its rail
 RESOLUTION = 1e-12         # bracket of the constraint searches (s)
-SEARCH_STEPS = 40          # most bisection steps of one constraint search
+NEAR = 40e-12              # bracket below which the searches interpolate (s)
+SEARCH_STEPS = 40          # most steps of one constraint search
 QUICK = 0.05               # transition of the edges that only lead up to a measurement (ns)
+MAX_STEP = 50e-12          # largest time step of every transient (s)
+LEAD = 0.2e-9              # quiet time before the first edge of a transient (s)
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 PROBES = ("v(d)", "v(gate)", "v(q)", "i(vsupply)", "i(vdata)", "i(vclock)")
 
@@ -65,14 +74,14 @@ class Edge:
 
 
 def pwl(start_level: float, edges, vdd: float) -> str:
-    """PWL points of one input: straight ramps around each edge's 50% time."""
+    """PWL points of one input: straight ramps around each edge's 50% time; ramps may touch, to within 1 fs."""
     points = [(0.0, start_level * vdd)]
     level = start_level
     for edge in sorted(edges, key=lambda e: e.time):
         if edge.rising == bool(level):
             raise CharacteriseError(f"{edge.pin} is asked to {'rise' if edge.rising else 'fall'} from the same level")
         begin, end = edge.time - edge.ramp / 2, edge.time + edge.ramp / 2
-        if begin < points[-1][0] or begin <= 0:
+        if begin < points[-1][0] - 1e-15 or begin <= 0:
             raise CharacteriseError(f"the edges of {edge.pin} overlap at {edge.time:.4e} s")
         points += [(begin, level * vdd), (end, (1 - level) * vdd)]
         level = 1 - level
@@ -100,7 +109,7 @@ class Bench:
         self.session = Session(self.folder / "bench.sp")
         self.count = 0
 
-    def run(self, data_start, data_edges, clock_start, clock_edges, load_pf, stop, step):
+    def run(self, data_start, data_edges, clock_start, clock_edges, load_pf, stop, step=MAX_STEP):
         """One transient; returns its waveforms."""
         self.count += 1
         target = f"run{self.count}.txt"
@@ -134,18 +143,21 @@ def phase(transition):
     return 2e-9 + 3 * transition / 0.6
 
 
-def step_for(transition):
-    return transition / 20
-
-
 # energy
 # A rising Q draws its load's C V2 from the supply, half stored and half spent in the
 # pull-up; rise_power is what is left, and fall_power is all that a falling Q draws.
+# Each window runs from the start of its input edge to the start of the next edge, so
+# the output has settled inside it.
 
 def supply_energy(wave, vdd, start, stop):
     """Energy the supply delivers in a window, less its standing current before the window."""
     standing = waves.value_at(wave, "i(vsupply)", start)
     return -vdd * (waves.integral(wave, "i(vsupply)", start, stop) - standing * (stop - start))
+
+
+def begin(edge: Edge):
+    """Start of an edge's ramp."""
+    return edge.time - edge.ramp / 2
 
 
 # delay tables
@@ -154,17 +166,17 @@ def combinational(bench: Bench, transition_ns, load_pf):
     """D to Q with GATE high: both edges in one transient."""
     t, vdd = transition_ns * 1e-9, bench.vdd
     span = phase(t)
-    rise, fall = span, 2 * span
-    wave = bench.run(0, [Edge("d", rise, True, t), Edge("d", fall, False, t)], 1, [], load_pf, 3 * span, step_for(t))
-    start_rise, start_fall = rise - Edge("d", rise, True, t).ramp, fall - Edge("d", fall, False, t).ramp
+    rise, fall = Edge("d", LEAD + span / 2, True, t), Edge("d", LEAD + 1.5 * span, False, t)
+    stop = LEAD + 2.5 * span
+    wave = bench.run(0, [rise, fall], 1, [], load_pf, stop)
     load_energy = load_pf * 1e-12 * vdd ** 2
     return {
-        "cell_rise": waves.delay(wave, "v(d)", "v(q)", vdd, True, True, start_rise),
-        "rise_transition": waves.slew(wave, "v(q)", vdd, True, start_rise),
-        "cell_fall": waves.delay(wave, "v(d)", "v(q)", vdd, False, False, start_fall),
-        "fall_transition": waves.slew(wave, "v(q)", vdd, False, start_fall),
-        "rise_power": supply_energy(wave, vdd, start_rise, fall - span / 2) - load_energy,
-        "fall_power": supply_energy(wave, vdd, start_fall, 3 * span - 10e-12),
+        "cell_rise": waves.delay(wave, "v(d)", "v(q)", vdd, True, True, begin(rise)),
+        "rise_transition": waves.slew(wave, "v(q)", vdd, True, begin(rise)),
+        "cell_fall": waves.delay(wave, "v(d)", "v(q)", vdd, False, False, begin(fall)),
+        "fall_transition": waves.slew(wave, "v(q)", vdd, False, begin(fall)),
+        "rise_power": supply_energy(wave, vdd, begin(rise), begin(fall)) - load_energy,
+        "fall_power": supply_energy(wave, vdd, begin(fall), stop - 10e-12),
     }
 
 
@@ -173,95 +185,144 @@ def clocked(bench: Bench, transition_ns, load_pf):
     t, vdd, quick = transition_ns * 1e-9, bench.vdd, QUICK * 1e-9
     span = phase(t)
     # GATE high with D low stores 0; close; D rises; open: Q rises. Then the same for a fall.
-    gate_edges = [Edge("gate", 1e-9, False, quick), Edge("gate", 1e-9 + 2 * span, True, t),
-                  Edge("gate", 1e-9 + 3 * span, False, quick), Edge("gate", 1e-9 + 5 * span, True, t)]
-    data_edges = [Edge("d", 1e-9 + span, True, quick), Edge("d", 1e-9 + 4 * span, False, quick)]
-    wave = bench.run(0, data_edges, 1, gate_edges, load_pf, 1e-9 + 6 * span, step_for(t))
+    gate_edges = [Edge("gate", LEAD, False, quick), Edge("gate", LEAD + span, True, t),
+                  Edge("gate", LEAD + 2 * span, False, quick), Edge("gate", LEAD + 3 * span, True, t)]
+    data_edges = [Edge("d", LEAD + span / 2, True, quick), Edge("d", LEAD + 2.5 * span, False, quick)]
+    stop = LEAD + 4 * span
+    wave = bench.run(0, data_edges, 1, gate_edges, load_pf, stop)
     open_rise, open_fall = gate_edges[1], gate_edges[3]
-    start_rise, start_fall = open_rise.time - open_rise.ramp, open_fall.time - open_fall.ramp
     load_energy = load_pf * 1e-12 * vdd ** 2
     return {
-        "cell_rise": waves.delay(wave, "v(gate)", "v(q)", vdd, True, True, start_rise),
-        "rise_transition": waves.slew(wave, "v(q)", vdd, True, start_rise),
-        "cell_fall": waves.delay(wave, "v(gate)", "v(q)", vdd, True, False, start_fall),
-        "fall_transition": waves.slew(wave, "v(q)", vdd, False, start_fall),
-        "rise_power": supply_energy(wave, vdd, start_rise, gate_edges[2].time - gate_edges[2].ramp) - load_energy,
-        "fall_power": supply_energy(wave, vdd, start_fall, 1e-9 + 6 * span - 10e-12),
+        "cell_rise": waves.delay(wave, "v(gate)", "v(q)", vdd, True, True, begin(open_rise)),
+        "rise_transition": waves.slew(wave, "v(q)", vdd, True, begin(open_rise)),
+        "cell_fall": waves.delay(wave, "v(gate)", "v(q)", vdd, True, False, begin(open_fall)),
+        "fall_transition": waves.slew(wave, "v(q)", vdd, False, begin(open_fall)),
+        "rise_power": supply_energy(wave, vdd, begin(open_rise), begin(gate_edges[2])) - load_energy,
+        "fall_power": supply_energy(wave, vdd, begin(open_fall), stop - 10e-12),
     }
 
 
 # constraint searches
 
-def bisect(works, low, high, resolution=RESOLUTION, steps=SEARCH_STEPS, widen=4):
-    """Least value in (low, high] at which works() holds.
+def boundary(margin, low, high, resolution=RESOLUTION, steps=SEARCH_STEPS, widen=4):
+    """Least value in (low, high] at which margin() is at most 0, to within resolution.
 
-    The lower end must fail and the upper end work; where one does not, its
-    distance from the other end doubles, at most widen times.
+    margin(x) is at most 0 where the cell works and above 0 where it fails;
+    it is infinite where nothing can be measured. The lower end must fail
+    and the upper end work; where one does not, the bracket moves past it
+    and doubles, at most widen times. The bracket is halved until it is
+    narrower than NEAR with finite margins at both ends; then the next
+    point is interpolated between the ends' margins (regula falsi, Illinois
+    variant), and where it would land within resolution of the end that
+    moved last, it is put one resolution past that end, so that the
+    bracket closes from both sides.
     """
+    low_margin, high_margin = None, None
     for _ in range(widen + 1):
-        if not works(low):
+        low_margin = margin(low)
+        if low_margin > 0:
             break
-        low -= high - low
+        width = high - low
+        high, high_margin = low, low_margin
+        low -= 2 * width
     else:
         raise CharacteriseError(f"the search's lower end {low:.4e} s still works after {widen} widenings")
-    for _ in range(widen + 1):
-        if works(high):
-            break
-        high += high - low
-    else:
-        raise CharacteriseError(f"the search's upper end {high:.4e} s still fails after {widen} widenings")
-    for _ in range(steps):
-        if high - low <= resolution:
-            return high
-        middle = (low + high) / 2
-        if works(middle):
-            high = middle
+    if high_margin is None:
+        for _ in range(widen + 1):
+            high_margin = margin(high)
+            if high_margin <= 0:
+                break
+            width = high - low
+            low, low_margin = high, high_margin
+            high += 2 * width
         else:
-            low = middle
+            raise CharacteriseError(f"the search's upper end {high:.4e} s still fails after {widen} widenings")
+    moved = 0    # +1: the upper end moved last, -1: the lower end
+    for _ in range(steps):
+        width = high - low
+        if width <= resolution:
+            return high
+        if width > NEAR or math.isinf(low_margin) or math.isinf(high_margin):
+            point = (low + high) / 2
+        else:
+            point = low + width * low_margin / (low_margin - high_margin)
+            if moved > 0 and high - point < resolution:
+                point = high - resolution
+            elif moved < 0 and point - low < resolution:
+                point = low + resolution
+            point = min(max(point, low + resolution / 4), high - resolution / 4)
+        found = margin(point)
+        if found <= 0:
+            if moved > 0:
+                low_margin /= 2
+            high, high_margin, moved = point, found, 1
+        else:
+            if moved < 0:
+                high_margin /= 2
+            low, low_margin, moved = point, found, -1
     raise CharacteriseError(f"the search did not narrow to {resolution:.1e} s in {steps} steps")
+
+
+def bisect(works, low, high, resolution=RESOLUTION, steps=SEARCH_STEPS, widen=4):
+    """Least value in (low, high] at which works() holds, by halving alone."""
+    return boundary(lambda value: 0.0 if works(value) else math.inf, low, high, resolution, steps, widen)
+
+
+def delay_margin(delay, reference):
+    """How far a delay lies over its limit, in shares of the reference delay."""
+    return delay / reference - (1 + DELAY_PUSH_OUT)
+
+
+def taken(wave, at, vdd, rising):
+    """Q has settled at the new value."""
+    final = waves.value_at(wave, "v(q)", at)
+    return final >= SETTLED * vdd if rising else final <= (1 - SETTLED) * vdd
 
 
 def setup_search(bench: Bench, data_ns, clock_ns, rising: bool, reference: float):
     """Least time from the D edge (50%) to GATE falling (50%) at which Q takes D in time."""
     vdd, d, g = bench.vdd, data_ns * 1e-9, clock_ns * 1e-9
     reach = Edge("d", 0, True, d).ramp + Edge("gate", 0, True, g).ramp
-    data_at = 1e-9 + 2 * reach
     span = phase(max(d, g))
 
-    def works(gap):
-        clock = Edge("gate", data_at + gap, False, g)
-        wave = bench.run(0 if rising else 1, [Edge("d", data_at, rising, d)], 1, [clock],
-                         LOADS[0], clock.time + span, step_for(min(d, g)))
-        final = waves.value_at(wave, "v(q)", clock.time + span - 10e-12)
-        if (final < SETTLED * vdd) if rising else (final > (1 - SETTLED) * vdd):
-            return False
+    def margin(gap):
+        data_at, clock_at = edge_times(gap, Edge("d", 0, True, d).ramp, Edge("gate", 0, True, g).ramp)
+        data, clock = Edge("d", data_at, rising, d), Edge("gate", clock_at, False, g)
+        stop = max(data_at, clock_at) + span
+        wave = bench.run(0 if rising else 1, [data], 1, [clock], LOADS[0], stop)
+        if not taken(wave, stop - 10e-12, vdd, rising):
+            return math.inf
         try:
-            late = waves.delay(wave, "v(d)", "v(q)", vdd, rising, rising, data_at - Edge("d", 0, True, d).ramp)
+            late = waves.delay(wave, "v(d)", "v(q)", vdd, rising, rising, begin(data))
         except waves.MeasureError:
-            return False
-        return late <= (1 + DELAY_PUSH_OUT) * reference
+            return math.inf
+        return delay_margin(late, reference)
 
-    return bisect(works, -reach - 0.2e-9, reach + 1e-9)
+    return boundary(margin, -reach / 2 - 0.2e-9, reach / 2 + 0.2e-9)
+
+
+def edge_times(gap, first_ramp, second_ramp):
+    """50% times of two edges the second of which comes gap after the first, both ramps after LEAD."""
+    first = LEAD + first_ramp / 2 + max(0.0, -gap + second_ramp / 2 - first_ramp / 2)
+    return first, first + gap
 
 
 def hold_search(bench: Bench, data_ns, clock_ns, rising: bool):
     """Least time from GATE falling (50%) to the D edge (50%) at which Q keeps its value."""
     vdd, d, g = bench.vdd, data_ns * 1e-9, clock_ns * 1e-9
     reach = Edge("d", 0, True, d).ramp + Edge("gate", 0, True, g).ramp
-    close_at = 1e-9 + 2 * reach
     span = phase(max(d, g))
     held = 0.0 if rising else vdd
 
-    def works(gap):
-        data = Edge("d", close_at + gap, rising, d)
-        if data.time - data.ramp / 2 <= 0:
-            return False
-        wave = bench.run(0 if rising else 1, [data], 1, [Edge("gate", close_at, False, g)],
-                         LOADS[0], max(data.time, close_at) + span, step_for(min(d, g)))
-        moved = waves.excursion(wave, "v(q)", held, close_at - Edge("gate", 0, True, g).ramp, max(data.time, close_at) + span - 10e-12)
-        return moved <= HOLD_DISTURBANCE * vdd
+    def margin(gap):
+        close_at, data_at = edge_times(gap, Edge("gate", 0, True, g).ramp, Edge("d", 0, True, d).ramp)
+        clock, data = Edge("gate", close_at, False, g), Edge("d", data_at, rising, d)
+        stop = max(data_at, close_at) + span
+        wave = bench.run(0 if rising else 1, [data], 1, [clock], LOADS[0], stop)
+        moved = waves.excursion(wave, "v(q)", held, begin(clock), stop - 10e-12)
+        return moved / vdd - HOLD_DISTURBANCE
 
-    return bisect(works, -reach, reach + 1e-9)
+    return boundary(margin, -reach / 2 - 0.2e-9, reach / 2 + 0.2e-9)
 
 
 def pulse_search(bench: Bench, clock_ns, rising: bool, reference: float):
@@ -269,25 +330,26 @@ def pulse_search(bench: Bench, clock_ns, rising: bool, reference: float):
     vdd, g, quick = bench.vdd, clock_ns * 1e-9, QUICK * 1e-9
     ramp = Edge("gate", 0, True, g).ramp
     span = phase(g)
-    open_at = 1e-9 + 2 * span
+    open_at = LEAD + span
 
-    def works(width):
-        gate = [Edge("gate", 1e-9, False, quick), Edge("gate", open_at, True, g), Edge("gate", open_at + width, False, g)]
-        data = [Edge("d", 1e-9 + span, rising, quick)]
-        wave = bench.run(0 if rising else 1, data, 1, gate, LOADS[0], open_at + width + span, step_for(g))
-        final = waves.value_at(wave, "v(q)", open_at + width + span - 10e-12)
-        if (final < SETTLED * vdd) if rising else (final > (1 - SETTLED) * vdd):
-            return False
+    def margin(width):
+        gate = [Edge("gate", LEAD, False, quick), Edge("gate", open_at, True, g), Edge("gate", open_at + width, False, g)]
+        data = [Edge("d", LEAD + span / 2, rising, quick)]
+        stop = open_at + width + span
+        wave = bench.run(0 if rising else 1, data, 1, gate, LOADS[0], stop)
+        if not taken(wave, stop - 10e-12, vdd, rising):
+            return math.inf
         try:
-            late = waves.delay(wave, "v(gate)", "v(q)", vdd, True, rising, open_at - ramp)
+            late = waves.delay(wave, "v(gate)", "v(q)", vdd, True, rising, begin(gate[1]))
         except waves.MeasureError:
-            return False
-        return late <= (1 + DELAY_PUSH_OUT) * reference
+            return math.inf
+        return delay_margin(late, reference)
 
-    # A pulse is no shorter than its own edges.
-    if works(ramp):
+    # A pulse is no shorter than its own edges; the search's first point is that one again.
+    shortest = margin(ramp)
+    if shortest <= 0:
         return ramp
-    return bisect(works, ramp, ramp + 3e-9)
+    return boundary(lambda width: shortest if width == ramp else margin(width), ramp, ramp + 3e-9)
 
 
 def larger(first, second):
@@ -304,34 +366,60 @@ def input_figures(bench: Bench):
     found = {"D": {"rise": [], "fall": []}, "GATE": {"rise": [], "fall": []}}
     for clock_high in (0, 1):
         # D toggles with GATE held
-        wave = bench.run(0, [Edge("d", span, True, quick), Edge("d", 2 * span, False, quick)], clock_high, [],
-                         LOADS[0], 3 * span, step_for(quick))
-        for name, at in (("rise", span), ("fall", 2 * span)):
-            ramp = Edge("d", at, True, quick).ramp
-            found["D"][name].append(abs(waves.integral(wave, "i(vdata)", at - ramp, at + span / 2)) / vdd)
+        edges = [Edge("d", LEAD + span / 2, True, quick), Edge("d", LEAD + 1.5 * span, False, quick)]
+        wave = bench.run(0, edges, clock_high, [], LOADS[0], LEAD + 2.5 * span)
+        for name, edge in zip(("rise", "fall"), edges):
+            found["D"][name].append(abs(waves.integral(wave, "i(vdata)", begin(edge), edge.time + span / 2)) / vdd)
     for data_level in (0, 1):
         # GATE toggles with D at Q's value, so Q stays
-        wave = bench.run(data_level, [], 1, [Edge("gate", span, False, quick), Edge("gate", 2 * span, True, quick)],
-                         LOADS[0], 3 * span, step_for(quick))
-        for name, at in (("fall", span), ("rise", 2 * span)):
-            ramp = Edge("gate", at, True, quick).ramp
-            found["GATE"][name].append(abs(waves.integral(wave, "i(vclock)", at - ramp, at + span / 2)) / vdd)
+        edges = [Edge("gate", LEAD + span / 2, False, quick), Edge("gate", LEAD + 1.5 * span, True, quick)]
+        wave = bench.run(data_level, [], 1, edges, LOADS[0], LEAD + 2.5 * span)
+        for name, edge in zip(("fall", "rise"), edges):
+            found["GATE"][name].append(abs(waves.integral(wave, "i(vclock)", begin(edge), edge.time + span / 2)) / vdd)
     return found
 
 
+def pin_capacitance(figures: dict) -> dict:
+    """Liberty's capacitances of a pin from its charges over swing in each side state (F).
+
+    A timing tool takes one load for the net that drives the pin, so each
+    figure is the larger over the side states: for D of a latch with no
+    input buffer, the transparent state's.
+    """
+    rise, fall = figures["rise"], figures["fall"]
+    if not rise or len(rise) != len(fall):
+        raise CharacteriseError(f"pin capacitance needs a rise and a fall in each side state, not {figures}")
+    both = [(r + f) / 2 for r, f in zip(rise, fall)]
+    return dict(capacitance=max(both), rise_capacitance=max(rise), fall_capacitance=max(fall))
+
+
 def passive_energy(bench: Bench, transition_ns):
-    """Supply energy of input edges that move no output: D with GATE low, GATE with D at Q (J)."""
-    vdd, t = bench.vdd, transition_ns * 1e-9
+    """Supply energy of input edges that move no output (J).
+
+    D moves while GATE is low, each edge away from the value that the
+    latch stores: it rises with 0 stored and falls with 1 stored, which is
+    the edge that brings new data to a closed latch. GATE toggles with D at
+    Q's value.
+    """
+    vdd, t, quick = bench.vdd, transition_ns * 1e-9, QUICK * 1e-9
     span = phase(t)
     found = {}
-    wave = bench.run(0, [Edge("d", span, True, t), Edge("d", 2 * span, False, t)], 0, [], LOADS[0], 3 * span, step_for(t))
-    for name, at in (("rise", span), ("fall", 2 * span)):
-        ramp = Edge("d", at, True, t).ramp
-        found[("D", name)] = supply_energy(wave, vdd, at - ramp, at + span / 2)
-    wave = bench.run(0, [], 1, [Edge("gate", span, False, t), Edge("gate", 2 * span, True, t)], LOADS[0], 3 * span, step_for(t))
-    for name, at in (("fall", span), ("rise", 2 * span)):
-        ramp = Edge("gate", at, True, t).ramp
-        found[("GATE", name)] = supply_energy(wave, vdd, at - ramp, at + span / 2)
+    # store 0 and close; D rises; open to store 1 and close; D falls
+    gate = [Edge("gate", LEAD, False, quick), Edge("gate", LEAD + span, True, quick),
+            Edge("gate", LEAD + 1.5 * span, False, quick)]
+    data = [Edge("d", LEAD + span / 2, True, t), Edge("d", LEAD + 2 * span, False, t)]
+    stop = LEAD + 2.5 * span
+    wave = bench.run(0, data, 1, gate, LOADS[0], stop)
+    for name, edge, until in (("rise", data[0], begin(gate[1])), ("fall", data[1], stop - 10e-12)):
+        stored = waves.value_at(wave, "v(q)", begin(edge))
+        if (stored > vdd / 2) != (name == "fall"):
+            raise CharacteriseError(f"{bench.cell} does not store {int(name == 'fall')} before D's {name}")
+        found[("D", name)] = supply_energy(wave, vdd, begin(edge), until)
+    edges = [Edge("gate", LEAD + span / 2, False, t), Edge("gate", LEAD + 1.5 * span, True, t)]
+    stop = LEAD + 2.5 * span
+    wave = bench.run(0, [], 1, edges, LOADS[0], stop)
+    for name, edge, until in (("fall", edges[0], begin(edges[1])), ("rise", edges[1], stop - 10e-12)):
+        found[("GATE", name)] = supply_energy(wave, vdd, begin(edge), until)
     return found
 
 
@@ -456,9 +544,7 @@ def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
     capacitance = by_job[("inputs",)]
 
     def capacitances(pin):
-        rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
-        mean = lambda values: sum(values) / len(values) * pf
-        return dict(capacitance=mean(rise + fall), rise_capacitance=mean(rise), fall_capacitance=mean(fall))
+        return {name: value * pf for name, value in pin_capacitance(capacitance[pin]).items()}
 
     d_rise, d_fall = power("combinational")
     g_rise, g_fall = power("clocked")

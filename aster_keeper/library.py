@@ -9,17 +9,19 @@ class Cell:
     generator: str | None   # layout generator module; None for a kit cell
     storage: tuple          # storage nodes, as the schematic names them
     state: str              # the main state node, which drives the output stage
+    state_inverted: bool    # the state node holds the complement of Q
+    moved: tuple = (None,)  # a C-element's inputs that move to disagree while it holds; (None,) for a latch
 
 
 # cells in build order
 CELLS = {
-    "aster_latch_ref_1": Cell("aster_keeper.layout.aster_latch_ref_1", ("in1", "nq", "lo1"), "nq"),
+    "aster_latch_ref_1": Cell("aster_keeper.layout.aster_latch_ref_1", ("in1", "nq", "lo1"), "nq", True),
 }
 
 # the kit's nearest latch, measured beside the library
 KIT_LATCH = "sg13g2_dlhq_1"
 KIT_CELLS = {
-    KIT_LATCH: Cell(None, ("qint", "qint_b"), "qint_b"),
+    KIT_LATCH: Cell(None, ("qint", "qint_b"), "qint_b", True),
 }
 
 

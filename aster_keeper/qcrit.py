@@ -1,12 +1,22 @@
 """Critical-charge bench and search.
 
 For one cell, one storage node, one polarity and one held state, the
-bench writes the state (GATE high, D at the state), closes the latch
-(GATE low), moves D to the other value, strikes the node with a double
-exponential current and reads Q and the cell's main state node after the
-pulse. The cell has flipped when Q and the state node have both crossed
-VDD/2 and stay there, whatever node was struck, so a stack node that
-recovers after flipping the cell still counts.
+bench sets the held state up by an operating point: a latch closed (GATE
+low) with D at the other value, or a C-element with one input at the
+state and the other moved away from it, so that the inputs disagree.
+Node sets on Q and the cell's main state node choose which of the two
+stable states the operating point finds. The transient then starts in
+that state, strikes the node with a double exponential current and reads
+Q and the state node after the pulse. The cell has flipped
+when Q and the state node have both crossed VDD/2 and stay there,
+whatever node was struck, so a stack node that recovers after flipping
+the cell still counts.
+
+Before the strike, Q and the state node must sit within a tenth of the
+supply of the rails that the written state calls for, throughout the
+hold, in every step; otherwise the cell does not hold what was written
+and the search fails, so a cell that follows its input or never stores
+can never read as "no flip".
 
 The search scans fixed charges on a logarithmic scale, then bisects on a
 log scale from the lowest flipping scan point downwards until the bracket
@@ -26,16 +36,16 @@ from pathlib import Path
 from aster_keeper import spec as specification
 from aster_keeper.ngspice import Session, SimulationError, header, prepare
 
-# timing of the held-state sequence (s)
-GATE_FALL = 1.0e-9
-D_CHANGE = 1.3e-9
-STRIKE = 2.0e-9
-EDGE = 50e-12
+# timing of the strike (s)
+STRIKE = 50e-12
 BEFORE = 20e-12
 SETTLE_SPAN = 0.5e-9
+# a held node lies within this share of the supply from its rail
+HOLD_BAND = 0.10
 
 STEP_KEYS = ("phase", "index", "q", "delivered", "q_before", "q_early", "q_late",
-             "state_before", "state_early", "state_late", "node_before", "node_max", "node_min", "node_late")
+             "state_before", "state_early", "state_late", "node_before", "node_max", "node_min", "node_late",
+             "q_low", "q_high", "state_low", "state_high")
 
 
 class BenchError(RuntimeError):
@@ -48,8 +58,19 @@ class Strike:
     cell: str
     node: str
     polarity: int          # +1 into the node, -1 out of it
-    state: int             # the value written through D, and so held on Q
+    state: int             # the value written through the inputs
     state_node: str        # the cell's main state node, which drives Q
+    state_inverted: bool   # the state node holds the complement of the state
+    q_inverted: bool = False   # Q holds the complement of the state
+    moved: str | None = None   # a C-element's input that moves to disagree; None for a latch
+
+    def level(self, inverted: bool) -> int:
+        """The logic level of a node that holds the state, or its complement."""
+        return self.state ^ int(inverted)
+
+    def describe(self) -> str:
+        moved = f", {self.moved} moved" if self.moved else ""
+        return f"{self.cell} node {self.node} polarity {self.polarity:+d} state {self.state}{moved}"
 
 
 @dataclass
@@ -138,40 +159,65 @@ def search_points(pulse: "specification.PulseSpec"):
 
 
 def deck(netlist: Path, strike: Strike, corner, pulse, header_file=None) -> str:
-    """The bench circuit; the control lines come from the search."""
+    """The bench circuit in its held state; the control lines come from the search."""
     ports = subckt_ports(netlist, strike.cell)
-    nets = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
-    unknown = [p for p in ports if p.upper() not in nets]
-    if unknown:
-        raise BenchError(f"{strike.cell} has ports that a latch bench does not drive: {', '.join(unknown)}")
-    held, other = (corner.vdd, 0.0) if strike.state else (0.0, corner.vdd)
+    sources, nets = drive(ports, strike, corner.vdd)
     models = f".include {header_file}\n" if header_file else header(corner)
+    q_level = corner.vdd * strike.level(strike.q_inverted)
+    state_level = corner.vdd * strike.level(strike.state_inverted)
     return (
-        f"critical charge: {strike.cell} node {strike.node} polarity {strike.polarity:+d} state {strike.state}\n"
+        f"critical charge: {strike.describe()}\n"
         f"{models}"
         f".include {Path(netlist).resolve()}\n"
-        f".param supply={corner.vdd:g}\n"
-        f"Vsupply vdd 0 {{supply}}\n"
-        f"Vgate gate 0 PWL(0 {{supply}} {GATE_FALL:g} {{supply}} {GATE_FALL + EDGE:g} 0)\n"
-        f"Vdata d 0 PWL(0 {held:g} {D_CHANGE:g} {held:g} {D_CHANGE + EDGE:g} {other:g})\n"
+        f"Vsupply vdd 0 {corner.vdd:g}\n"
+        f"{sources}"
         f"Xcell {' '.join(nets[p.upper()] for p in ports)} {strike.cell}\n"
         f"Cload q 0 {pulse.load_f:g}\n"
-        f"{strike_source(f'xcell.{strike.node}', strike.polarity, pulse)}"
+        f".nodeset v(q)={q_level:g} v(xcell.{strike.state_node})={state_level:g}\n"
+        f"{strike_source(f'xcell.{strike.node}', strike.polarity, pulse, pulse.low_c)}"
         f".end\n"
     )
 
 
-def strike_source(node: str, polarity: int, pulse) -> str:
-    """The double-exponential strike and its zero-volt sense source; alterparam sets the charge.
+def drive(ports, strike: Strike, vdd):
+    """Input levels that hold the state, and the net of each port.
 
-    ngspice's EXP source with both delays equal gives
-    i(t) = peak (exp(-t/fall) - exp(-t/rise)), whose charge is peak (fall - rise).
-    A positive polarity drives the current into the node.
+    A latch (D GATE Q) is closed, with D at the other value. A C-element
+    (A B Q) has one input at the state and the moved input at the other
+    value, so the inputs disagree.
     """
-    sign = "" if polarity > 0 else "-"
-    return (f".param charge=1e-15 rise={pulse.rise_s:g} fall={pulse.fall_s:g}\n"
-            f".param peak={{{sign}charge/(fall-rise)}}\n"
-            f"Istrike 0 strike EXP(0 {{peak}} {STRIKE:g} {{rise}} {STRIKE:g} {{fall}})\n"
+    names = {p.upper() for p in ports}
+    held, other = (vdd, 0.0) if strike.state else (0.0, vdd)
+    if names == {"D", "GATE", "Q", "VDD", "VSS"}:
+        if strike.moved is not None:
+            raise BenchError(f"{strike.cell} is a latch, so no input {strike.moved} moves apart from D")
+        sources = f"Vgate gate 0 0\nVdata d 0 {other:g}\n"
+        return sources, {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    if names == {"A", "B", "Q", "VDD", "VSS"}:
+        if strike.moved not in ("A", "B"):
+            raise BenchError(f"{strike.cell} is a C-element, so one of A and B must move, not {strike.moved}")
+        steady = "A" if strike.moved == "B" else "B"
+        sources = (f"V{strike.moved.lower()} {strike.moved.lower()} 0 {other:g}\n"
+                   f"V{steady.lower()} {steady.lower()} 0 {held:g}\n")
+        return sources, {"A": "a", "B": "b", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    raise BenchError(f"{strike.cell} has ports {' '.join(ports)}, neither a latch's (D GATE Q VDD VSS) "
+                     f"nor a C-element's (A B Q VDD VSS)")
+
+
+def strike_values(charge, polarity: int, pulse) -> str:
+    """ngspice's EXP values for a strike of this charge.
+
+    With both delays equal, EXP gives i(t) = peak (exp(-t/fall) - exp(-t/rise)),
+    whose charge is peak (fall - rise). A positive polarity drives the
+    current into the node.
+    """
+    peak = polarity * charge / (pulse.fall_s - pulse.rise_s)
+    return f"0 {peak:.9e} {STRIKE:g} {pulse.rise_s:g} {STRIKE:g} {pulse.fall_s:g}"
+
+
+def strike_source(node: str, polarity: int, pulse, charge) -> str:
+    """The double-exponential strike and its zero-volt sense source; alter sets the charge."""
+    return (f"Istrike 0 strike EXP({strike_values(charge, polarity, pulse)})\n"
             f"Vsense strike {node} 0\n")
 
 
@@ -191,14 +237,18 @@ def step_command(charge, phase, index, strike: Strike, pulse) -> str:
         f"meas tran node_max max {node} from={STRIKE:g} to={read:g}",
         f"meas tran node_min min {node} from={STRIKE:g} to={read:g}",
         f"meas tran node_late find {node} at={read:g}",
+        f"meas tran q_low min v(q) from=0 to={STRIKE:g}",
+        f"meas tran q_high max v(q) from=0 to={STRIKE:g}",
+        f"meas tran state_low min {state} from=0 to={STRIKE:g}",
+        f"meas tran state_high max {state} from=0 to={STRIKE:g}",
     ]
     status = " ".join(f"{key}=$&{key}" for key in STEP_KEYS[3:])
     return "\n".join([
-        f"alterparam charge={charge:.9e}",
-        "reset",
+        f"alter @istrike[exp] = [ {strike_values(charge, strike.polarity, pulse)} ]",
         f"tran {pulse.step_s:g} {read + BEFORE:g} 0 {pulse.step_s:g}",
         *measures,
         f"echo STEP phase={phase} index={index} q={charge:.9e} {status}",
+        "destroy all",
     ])
 
 
@@ -224,7 +274,20 @@ def parse_step(output: str, phase: str, index: int, charge: float, corner, strik
     if abs(delivered - charge) > pulse.charge_tolerance * charge:
         raise BenchError(f"delivered {delivered:.4e} C where {charge:.4e} C was asked ({phase} {index}); "
                          f"the charge is off by more than {pulse.charge_tolerance:.0%}")
+    check_held(number, strike, corner.vdd, f"{phase} {index}")
     return Step(phase, index, charge, decide_flip(number, corner.vdd), number)
+
+
+def check_held(values: dict, strike: Strike, vdd: float, where: str):
+    """Q and the state node hold the written state, within the band of their rails, until the strike."""
+    band = HOLD_BAND * vdd
+    for label, name, inverted in (("Q", "q", strike.q_inverted), (strike.state_node, "state", strike.state_inverted)):
+        rail = vdd * strike.level(inverted)
+        seen = (values[f"{name}_before"], values[f"{name}_low"], values[f"{name}_high"])
+        worst = max(seen, key=lambda value: abs(value - rail))
+        if abs(worst - rail) > band:
+            raise BenchError(f"{strike.cell} does not hold state {strike.state} before the strike on {strike.node} "
+                             f"({where}): {label} reached {worst:.3f} V, more than {band:.3f} V from {rail:g} V")
 
 
 def decide_flip(values: dict, vdd: float) -> bool:
@@ -243,10 +306,18 @@ def decide_flip(values: dict, vdd: float) -> bool:
 # the search
 
 def search(simulate, pulse, strike: Strike) -> SearchResult:
-    """Scan, then bisect on a log scale. simulate(charge, phase, index) returns a Step."""
+    """Scan upwards to the first flip, then bisect on a log scale below it.
+
+    simulate(charge, phase, index) returns a Step. The scan stops at its
+    first flipping point, since the bisection starts from the lowest one.
+    """
     points = search_points(pulse)
-    steps = [simulate(q, "scan", k) for k, q in enumerate(points)]
-    first = next((k for k, step in enumerate(steps) if step.flipped), None)
+    steps, first = [], None
+    for k, charge in enumerate(points):
+        steps.append(simulate(charge, "scan", k))
+        if steps[-1].flipped:
+            first = k
+            break
     if first is None:
         return SearchResult(strike, "none", points[-1], points[-1], steps)
     if first == 0:
@@ -318,8 +389,8 @@ def run_strike(netlist: Path, strike: Strike, corner, pulse, folder: Path, heade
         def simulate(charge, phase, index):
             output = session.command(step_command(charge, phase, index, strike, pulse))
             step = parse_step(output, phase, index, charge, corner, strike, pulse)
-            print(f"  {strike.cell} {strike.node} {strike.polarity:+d} state {strike.state}: "
-                  f"{phase} {index} {charge * 1e15:.4f} fC {'flips' if step.flipped else 'holds'}", flush=True)
+            print(f"  {strike.describe()}: {phase} {index} {charge * 1e15:.4f} fC "
+                  f"{'flips' if step.flipped else 'holds'}", flush=True)
             return step
         return simulate
 
@@ -340,24 +411,26 @@ def least(results):
     return min(results, key=lambda result: result.sort_key)
 
 
-def strikes(cell: str, storage, state_node: str):
-    """Every node, polarity and held state of a cell."""
-    return [Strike(cell, node, polarity, state, state_node)
-            for node in storage for polarity in (1, -1) for state in (0, 1)]
+def strikes(cell: str, record):
+    """Every node, polarity and held state of a cell, and for a C-element each input that moves."""
+    return [Strike(cell, node, polarity, state, record.state, record.state_inverted, moved=moved)
+            for node in record.storage for polarity in (1, -1) for state in (0, 1) for moved in record.moved]
 
 
-def run_cell(netlist: Path, cell: str, storage, state_node: str, corner, pulse, folder: Path,
-             header_file=None, workers=None):
+def run_folder(strike: Strike) -> str:
+    sign = "pos" if strike.polarity > 0 else "neg"
+    return f"{strike.node}_{sign}_{strike.state}" + (f"_{strike.moved}" if strike.moved else "")
+
+
+def run_cell(netlist: Path, cell: str, record, corner, pulse, folder: Path, header_file=None, workers=None):
     """All searches of a cell, on a pool of workers; any failure fails the whole."""
     import os
     from concurrent.futures import ThreadPoolExecutor
-    jobs = strikes(cell, storage, state_node)
+    jobs = strikes(cell, record)
     workers = workers or os.cpu_count() or 1
 
     def one(strike):
-        sign = "pos" if strike.polarity > 0 else "neg"
-        return run_strike(netlist, strike, corner, pulse,
-                          Path(folder) / f"{strike.node}_{sign}_{strike.state}", header_file)
+        return run_strike(netlist, strike, corner, pulse, Path(folder) / run_folder(strike), header_file)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(one, strike) for strike in jobs]
@@ -373,6 +446,7 @@ def describe(result: SearchResult) -> dict:
         "node": result.strike.node,
         "polarity": "+" if result.strike.polarity > 0 else "-",
         "state": result.strike.state,
+        "moved": result.strike.moved,
         "outcome": result.outcome,
     }
 

@@ -47,7 +47,7 @@ def measure(cell: str, netlist: str, corner_name: str, out: Path, workers=None, 
     path = Path(path) if path else netlist_path(cell, netlist)
     folder = Path("build") / "sim" / "qcrit" / netlist / corner_name / cell
     print(f"qcrit: {cell} on its {netlist} netlist at {corner_name}", flush=True)
-    results = qcrit.run_cell(path, cell, record.storage, record.state, corner, pulse, folder, header_file, workers)
+    results = qcrit.run_cell(path, cell, record, corner, pulse, folder, header_file, workers)
     worst = qcrit.least(results)
     saved = {"cell": cell, "netlist": netlist, "corner": corner_name, "storage": list(record.storage),
              "rows": [qcrit.describe(r) for r in results], "least": qcrit.describe(worst),
@@ -73,7 +73,7 @@ def signoff_bench(cell: str):
     corner = specification.corner(corner_name)
     if abs(corner.vdd - float(os.environ.get("SIGNOFF_VDD", "nan"))) > 1e-9:
         raise StudyError(f"signoff's vdd {os.environ.get('SIGNOFF_VDD')} is not corner {corner_name}'s {corner.vdd}")
-    results = qcrit.run_cell(netlist, cell, record.storage, record.state, corner, specification.pulse(),
+    results = qcrit.run_cell(netlist, cell, record, corner, specification.pulse(),
                              folder / "qcrit", header_file)
     worst = qcrit.describe(qcrit.least(results))
     print(f"qcrit_fC = {worst['qcrit_fC']}")
@@ -81,6 +81,7 @@ def signoff_bench(cell: str):
     print(f"qcrit_node_index = {record.storage.index(worst['node'])}")
     print(f"qcrit_polarity = {1 if worst['polarity'] == '+' else -1}")
     print(f"qcrit_state = {worst['state']}")
+    print(f"qcrit_first_point = {1 if worst['outcome'] == 'first' else 0}")
     print(f"qcrit_simulations = {sum(len(r.steps) for r in results)}")
 
 
@@ -111,7 +112,7 @@ def from_signoff(run: Path, bench: str, cell: str, corner: str):
         name, equals, value = line.partition(" = ")
         if equals and name.startswith("qcrit_"):
             printed[name] = float(value)
-    names = ("qcrit_fC", "qcrit_flipped", "qcrit_node_index", "qcrit_polarity", "qcrit_state")
+    names = ("qcrit_fC", "qcrit_flipped", "qcrit_node_index", "qcrit_polarity", "qcrit_state", "qcrit_first_point")
     missing = [name for name in names if name not in printed]
     if missing:
         raise StudyError(f"{log} lacks {', '.join(missing)}")
@@ -120,7 +121,18 @@ def from_signoff(run: Path, bench: str, cell: str, corner: str):
     storage = library.cell(cell).storage
     return {"qcrit_fC": figures[corner], "qcrit_flipped": int(printed["qcrit_flipped"]),
             "node": storage[int(printed["qcrit_node_index"])], "polarity": "+" if printed["qcrit_polarity"] > 0 else "-",
-            "state": int(printed["qcrit_state"]), "outcome": "flip" if printed["qcrit_flipped"] else "none"}
+            "state": int(printed["qcrit_state"]), "outcome": outcome(printed, log)}
+
+
+def outcome(printed: dict, log: Path) -> str:
+    """The search's outcome from the bench's printed flags: none, first (lowest scan point) or flip."""
+    flipped, first = printed["qcrit_flipped"], printed["qcrit_first_point"]
+    if flipped not in (0, 1) or first not in (0, 1) or (first and not flipped):
+        raise StudyError(f"{log} printed qcrit_flipped = {flipped:g} and qcrit_first_point = {first:g}, "
+                         "which name no outcome")
+    if not flipped:
+        return "none"
+    return "first" if first else "flip"
 
 
 def charge_text(row):

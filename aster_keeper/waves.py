@@ -115,15 +115,22 @@ def integral(waves: Waves, probe: str, start: float, stop: float) -> float:
         t0, t1 = max(time[k - 1], start), min(time[k], stop)
         if t1 <= t0:
             continue
-        v0, v1 = value_at(waves, probe, t0), value_at(waves, probe, t1)
+        slope = (values[k] - values[k - 1]) / (time[k] - time[k - 1])
+        v0 = values[k - 1] + slope * (t0 - time[k - 1])
+        v1 = values[k - 1] + slope * (t1 - time[k - 1])
         total += (v0 + v1) / 2 * (t1 - t0)
     return total
 
 
 def excursion(waves: Waves, probe: str, held: float, start: float, stop: float) -> float:
-    """Largest distance of a probe from a held level within a window."""
-    worst = 0.0
-    for t, v in zip(waves.time, waves[probe]):
-        if start <= t <= stop:
-            worst = max(worst, abs(v - held))
-    return worst
+    """Largest distance of a probe from a held level within a window inside the waveform.
+
+    The window's ends are interpolated, so a window between two samples
+    still has a value; a window outside the waveform raises.
+    """
+    time, values = waves.time, waves[probe]
+    if start < time[0] or stop > time[-1] or stop < start:
+        raise MeasureError(f"the window {start:.4e} to {stop:.4e} s is not inside the waveform")
+    inside = [v for t, v in zip(time, values) if start <= t <= stop]
+    inside += [value_at(waves, probe, start), value_at(waves, probe, stop)]
+    return max(abs(v - held) for v in inside)

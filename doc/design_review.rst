@@ -39,7 +39,7 @@ First review
        one parsed status line; an ngspice error, a missing or garbled line fails
        the run; "no flip" is confirmed by a 200 fC run that moves the node.
      - tests/test_qcrit.py: test_misspelt_node_fails (``qnt`` in
-       sg13g2_dlhq_1), test_node_on_a_capacitor_only_fails,
+       sg13g2_dlhq_1), test_node_on_no_transistor_fails,
        test_failed_measure_fails, test_garbled_status_line_fails,
        test_tampered_trace_fails, test_no_flip_must_move_the_node.
    * - 3

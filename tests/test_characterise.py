@@ -83,6 +83,22 @@ def test_integral_and_excursion(tmp_path):
         waves.integral(wave, "v(d)", 0, 5e-9)
 
 
+def test_excursion_window_past_the_end_fails(tmp_path):
+    wave = waves.read(ramp_file(tmp_path / "ramp.txt"), PROBES, 4e-9)
+    end = wave.time[-1]
+    with pytest.raises(waves.MeasureError, match="not inside the waveform"):
+        waves.excursion(wave, "v(q)", 1.2, end + 1e-12, end + 1e-9)
+    with pytest.raises(waves.MeasureError, match="not inside the waveform"):
+        waves.excursion(wave, "v(q)", 1.2, end - 1e-10, end + 1e-12)
+
+
+def test_excursion_between_two_samples(tmp_path):
+    wave = waves.read(ramp_file(tmp_path / "ramp.txt"), PROBES, 4e-9)
+    start = (wave.time[1] + wave.time[2]) / 2
+    expected = abs(waves.value_at(wave, "v(q)", start) - 1.2)
+    assert waves.excursion(wave, "v(q)", 1.2, start, start) == pytest.approx(expected, rel=1e-9)
+
+
 # the capture-boundary search
 
 def test_boundary_just_past_its_limit():
@@ -158,3 +174,149 @@ def test_search_widens_a_lower_end_that_works():
     assert limit <= found <= limit + characterise.RESOLUTION
     with pytest.raises(characterise.CharacteriseError, match="still works after 2 widenings"):
         characterise.bisect(lambda gap: gap >= -100e-9, -0.06e-9, 1e-9, widen=2)
+
+
+# the interpolating constraint search
+
+def linear(root, slope=1e9, calls=None):
+    """A margin that falls through 0 at root, like a delay near its limit."""
+    def margin(value):
+        if calls is not None:
+            calls.append(value)
+        return slope * (root - value)
+    return margin
+
+
+@pytest.mark.parametrize("root", [37.25e-12, -412.6e-12, 0.9e-9])
+def test_interpolated_search_finds_the_root(root):
+    calls = []
+    found = characterise.boundary(linear(root, calls=calls), -1e-9, 1e-9)
+    print(f"root {root:.4e} s: found {found:.4e} s in {len(calls)} points")
+    assert root <= found <= root + characterise.RESOLUTION
+    assert len(calls) <= 13
+
+
+def test_interpolated_search_just_past_its_limit():
+    """A root just below a point that the search tries still leaves that point above the root."""
+    first = characterise.boundary(linear(37.25e-12), -1e-9, 1e-9)
+    later = characterise.boundary(linear(first + 0.6e-12), -1e-9, 1e-9)
+    assert later >= first + 0.6e-12
+
+
+def test_interpolated_search_over_a_region_that_cannot_be_measured():
+    """Below 10 ps nothing is captured (infinite margin); the search halves there and still closes."""
+    def margin(value):
+        return math.inf if value < 10e-12 else 2e9 * (25e-12 - value)
+    found = characterise.boundary(margin, -1e-9, 1e-9)
+    assert 25e-12 <= found <= 26e-12
+
+
+def test_interpolated_search_with_a_jump():
+    """A disturbance that jumps from 10% to 90% of the supply (a flip) beside a smooth part."""
+    def margin(value):
+        if value < -150e-12:
+            return 0.8
+        return 0.1 * (-143.6e-12 - value) / 50e-12
+    found = characterise.boundary(margin, -1e-9, 1e-9)
+    assert -143.6e-12 <= found <= -142.6e-12
+
+
+# stimulus of the constraint searches
+
+@pytest.mark.parametrize("gap", [-5e-9, -0.4e-9, 0.0, 0.3e-9, 5e-9])
+def test_both_edges_simulated_at_every_gap(gap):
+    """Each ramp starts after the quiet lead-in, whatever the gap, so every bracket end is simulated."""
+    first_ramp, second_ramp = 2.1e-9, 0.031e-9
+    for ramps in ((first_ramp, second_ramp), (second_ramp, first_ramp)):
+        first, second = characterise.edge_times(gap, *ramps)
+        assert second - first == pytest.approx(gap, abs=1e-18)
+        assert first - ramps[0] / 2 >= characterise.LEAD - 1e-18
+        assert second - ramps[1] / 2 >= characterise.LEAD - 1e-18
+
+
+# pin capacitance
+
+@pytest.mark.parametrize("closed, transparent", [((1.4e-15, 1.5e-15), (6.1e-15, 6.2e-15)),
+                                                 ((6.1e-15, 6.2e-15), (1.4e-15, 1.5e-15))])
+def test_pin_capacitance_takes_the_larger_state_in_both_orders(closed, transparent):
+    figures = {"rise": [closed[0], transparent[0]], "fall": [closed[1], transparent[1]]}
+    found = characterise.pin_capacitance(figures)
+    assert found["capacitance"] == pytest.approx(6.15e-15)
+    assert found["rise_capacitance"] == pytest.approx(6.1e-15)
+    assert found["fall_capacitance"] == pytest.approx(6.2e-15)
+
+
+@pytest.mark.parametrize("figures", [{"rise": [], "fall": []}, {"rise": [1e-15, 2e-15], "fall": [1e-15]}])
+def test_pin_capacitance_without_both_edges_fails(figures):
+    with pytest.raises(characterise.CharacteriseError, match="needs a rise and a fall"):
+        characterise.pin_capacitance(figures)
+
+
+# a second computation: D's energy while the latch is closed
+
+def pmos_model():
+    """Junction and overlap parameters of sg13g2_lv_pmos_psp from the kit's model file."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+    text = kit.read_text()
+    block = text[text.index(".model sg13g2_lv_pmos_psp "):]
+    block = block[:block.index(".model", 10)]
+    found = {}
+    for name in ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat", "pbot", "psti", "pgat",
+                 "toxovo", "lov"):
+        match = re.search(rf"\b{name}\s*=\s*'?([0-9.e+-]+)", block)
+        assert match, f"no {name} in the PMOS model of {kit}"
+        found[name] = float(match[1])
+    return found
+
+
+def junction_charge(capacitance, built_in, grading, swing):
+    """Charge into a junction capacitance C0 / (1 + V / Vbi)^P as its reverse bias goes from 0 to swing."""
+    return capacitance * built_in / (1 - grading) * ((1 + swing / built_in) ** (1 - grading) - 1)
+
+
+def test_closed_latch_d_energy_against_junction_and_overlap_charge():
+    """A falling D with GATE low draws from VDD the charge of what couples D to VDD-held nodes:
+
+    the drain junction of T1's PMOS to its N-well, T1's PMOS gate overlap to
+    clkb (held at VDD), and the wiring capacitance from D to VDD and clkb.
+    Geometry and wiring come from the extracted netlist, junction and
+    overlap parameters from the kit's PMOS model; the Liberty value is the
+    fall_power of D when !GATE at 18.6 ps. A rise returns that charge, so
+    its energy must be negative.
+    """
+    vdd = 1.2
+    model = pmos_model()
+    netlist = Path("build/extracted/aster_latch_ref_1.spice")
+    assert netlist.is_file(), "run `make extract` first"
+    area = perimeter = width = None
+    wiring = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_lv_pmos" and "D" in (words[1], words[3]):
+            values = dict(word.split("=") for word in words[6:])
+            side = "d" if words[1] == "D" else "s"
+            scale = {"p": 1e-12, "u": 1e-6}
+            area = float(values[f"a{side}"][:-1]) * scale[values[f"a{side}"][-1]]
+            perimeter = float(values[f"p{side}"][:-1]) * scale[values[f"p{side}"][-1]]
+            width = float(values["w"][:-1]) * 1e-6
+            gate = words[2]
+        elif line.startswith("Cw") and words[1] == "D" and words[2] in ("VDD", "clkb"):
+            wiring += float(words[3])
+    assert area and gate == "clkb"
+    junction = (junction_charge(model["cjorbot"] * area, model["vbirbot"], model["pbot"], vdd)
+                + junction_charge(model["cjorsti"] * (perimeter - width), model["vbirsti"], model["psti"], vdd)
+                + junction_charge(model["cjorgat"] * width, model["vbirgat"], model["pgat"], vdd))
+    overlap = 8.854e-12 * 3.9 / model["toxovo"] * model["lov"] * width * vdd
+    hand = vdd * (junction + overlap + wiring * vdd)
+    text = Path("lib/aster_typ_1p20V_25C.lib").read_text()
+    cell = [g for g in liberty.parse(text).groups if g.kind == "cell" and g.arguments == ["aster_latch_ref_1"]][0]
+    pin = [g for g in cell.groups if g.kind == "pin" and g.arguments == ["D"]][0]
+    power = [g for g in pin.groups if g.kind == "internal_power" and g.attribute("when") == "!GATE"][0]
+    tables = {g.kind: liberty.group_table(g, g.kind) for g in power.groups}
+    fall = tables["fall_power"].values[0][0] * 1e-12
+    rise = tables["rise_power"].values[0][0] * 1e-12
+    print(f"D when !GATE at 18.6 ps: Liberty fall {fall * 1e15:.3f} fJ, rise {rise * 1e15:.3f} fJ; hand calculation "
+          f"{hand * 1e15:.3f} fJ (junction {junction * 1e15:.3f} fC, overlap {overlap * 1e15:.3f} fC, "
+          f"wiring {wiring * 1e15:.3f} fF)")
+    assert 0.75 * hand <= fall <= 1.33 * hand
+    assert -1.33 * hand <= rise <= -0.75 * hand

@@ -14,8 +14,9 @@ PULSE = spec.pulse()
 REFERENCE = Path("cells/aster_latch_ref_1.spice")
 
 
-def strike(node="in1", polarity=1, state=0, cell="aster_latch_ref_1", state_node="nq"):
-    return qcrit.Strike(cell, node, polarity, state, state_node)
+def strike(node="in1", polarity=1, state=0, cell="aster_latch_ref_1", state_node="nq", state_inverted=True,
+           q_inverted=False, moved=None):
+    return qcrit.Strike(cell, node, polarity, state, state_node, state_inverted, q_inverted, moved)
 
 
 # the pulse, in ngspice at the bench's step
@@ -24,7 +25,7 @@ def pulse_deck(folder, polarity):
     prepare(folder)
     deck = folder / "pulse.sp"
     deck.write_text("strike into a resistor\n" + header(TYPICAL) + "Rload node 0 10k\n"
-                    + qcrit.strike_source("node", polarity, PULSE) + ".end\n")
+                    + qcrit.strike_source("node", polarity, PULSE, PULSE.low_c) + ".end\n")
     return deck
 
 
@@ -32,7 +33,8 @@ def run_pulse(folder, polarity, charge):
     stop = qcrit.STRIKE + 1e-9
     with Session(pulse_deck(folder, polarity)) as session:
         output = session.command(
-            f"alterparam charge={charge:g}\nreset\ntran {PULSE.step_s:g} {stop:g} 0 {PULSE.step_s:g}\n"
+            f"alter @istrike[exp] = [ {qcrit.strike_values(charge, polarity, PULSE)} ]\n"
+            f"tran {PULSE.step_s:g} {stop:g} 0 {PULSE.step_s:g}\n"
             f"meas tran total integ i(vsense) from=0 to={stop:g}\n"
             f"meas tran top max i(vsense) from=0 to={stop:g}\n"
             f"meas tran bottom min i(vsense) from=0 to={stop:g}\n"
@@ -98,7 +100,17 @@ def test_flip_inside():
 def test_flip_at_first_scan_point():
     result = qcrit.search(fake(0.05e-15), PULSE, strike())
     assert result.outcome == "first" and result.high == pytest.approx(0.1e-15)
-    assert len(result.steps) == 8
+    assert len(result.steps) == 1
+
+
+def test_scan_stops_at_its_first_flip():
+    calls = []
+    result = qcrit.search(fake(13.85e-15, calls), PULSE, strike())
+    scanned = [charge for phase, _, charge in calls if phase == "scan"]
+    print(f"scan: {', '.join(f'{q * 1e15:.3f}' for q in scanned)} fC")
+    assert scanned == qcrit.search_points(PULSE)[:len(scanned)]
+    assert scanned[-1] >= 13.85e-15 > scanned[-2]
+    assert result.low < 13.85e-15 <= result.high
 
 
 def test_no_flip():
@@ -147,7 +159,7 @@ def test_tampered_trace_fails():
     with pytest.raises(qcrit.BenchError):
         qcrit.check_trace(result, PULSE)
     shorter = qcrit.search(fake(13.85e-15), PULSE, strike())
-    shorter.steps.pop(9)
+    shorter.steps.pop(7)
     with pytest.raises(qcrit.BenchError, match="lacks the bisect step"):
         qcrit.check_trace(shorter, PULSE)
 
@@ -183,7 +195,7 @@ def test_misspelt_node_fails():
     assert kit.is_dir()
 
 
-def test_node_on_a_capacitor_only_fails():
+def test_node_on_no_transistor_fails():
     with pytest.raises(qcrit.BenchError, match="node stray is on no transistor"):
         qcrit.check_nodes(CASES / "stack_latch.spice", strike("stray", cell="stack_latch", state_node="x"))
     qcrit.check_nodes(CASES / "stack_latch.spice", strike("k", cell="stack_latch", state_node="x"))
@@ -202,7 +214,7 @@ def test_failed_measure_fails(tmp_path):
     (folder / "search.sp").write_text(qcrit.deck(REFERENCE, target, TYPICAL, PULSE))
     command = qcrit.step_command(5e-15, "scan", 0, target, PULSE)
     stop = qcrit.STRIKE + PULSE.read_after_s + qcrit.BEFORE
-    short = command.replace(f"tran {PULSE.step_s:g} {stop:g} ", f"tran {PULSE.step_s:g} 3e-09 ")
+    short = command.replace(f"tran {PULSE.step_s:g} {stop:g} ", f"tran {PULSE.step_s:g} {stop / 2:g} ")
     assert short != command
     with Session(folder / "search.sp") as session:
         with pytest.raises(SimulationError):
@@ -212,7 +224,8 @@ def test_failed_measure_fails(tmp_path):
 def status(**change):
     values = {"phase": "scan", "index": "0", "q": "5e-15", "delivered": "5e-15", "q_before": "0", "q_early": "0",
               "q_late": "0", "state_before": "1.2", "state_early": "1.2", "state_late": "1.2",
-              "node_before": "0", "node_max": "0.4", "node_min": "0", "node_late": "0"}
+              "node_before": "0", "node_max": "0.4", "node_min": "0", "node_late": "0",
+              "q_low": "0", "q_high": "0.01", "state_low": "1.19", "state_high": "1.2"}
     values.update(change)
     return "STEP " + " ".join(f"{k}={v}" for k, v in values.items()) + "\n"
 
@@ -274,7 +287,7 @@ def test_least_of_nothing_fails():
 # a struck stack node that recovers (second review, case R4)
 
 def test_stack_node_that_recovers_counts_as_flip(tmp_path):
-    target = qcrit.Strike("stack_latch", "k", 1, 0, "x")
+    target = strike("k", 1, 0, cell="stack_latch", state_node="x", state_inverted=False, q_inverted=True)
     found = qcrit.run_strike(CASES / "stack_latch.spice", target, TYPICAL, PULSE, tmp_path)
     last = found.steps[-1]
     print(f"stack node k: {qcrit.format_charge(found)}; k before {last.values['node_before']:.3f} V, "
@@ -294,3 +307,78 @@ def test_error_after_a_prompt_is_caught():
 def test_garbled_index_fails():
     with pytest.raises(qcrit.BenchError, match="does not parse"):
         qcrit.parse_step(status(index="x"), "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+
+
+# the held-state guard
+
+@pytest.mark.parametrize("key, value, fails", [
+    ("q_before", "0.119", False), ("q_before", "0.121", True),
+    ("q_high", "0.121", True), ("q_low", "-0.121", True),
+    ("state_before", "1.081", False), ("state_before", "1.079", True),
+    ("state_low", "1.079", True), ("state_high", "1.321", True),
+])
+def test_held_state_band(key, value, fails):
+    """State 0 of the reference latch: Q at 0 V and nq at 1.2 V, each within 0.12 V."""
+    output = status(**{key: value})
+    if fails:
+        with pytest.raises(qcrit.BenchError, match="does not hold state 0 before the strike on in1"):
+            qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+    else:
+        qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+
+
+def test_held_state_follows_the_senses():
+    """The same voltages hold state 1 of a cell whose Q and state node are both inverted."""
+    inverted = strike(state=1, state_inverted=False, q_inverted=True)
+    qcrit.parse_step(status(), "scan", 0, 5e-15, TYPICAL, inverted, PULSE)
+    with pytest.raises(qcrit.BenchError, match="does not hold state 1"):
+        qcrit.parse_step(status(), "scan", 0, 5e-15, TYPICAL, strike(state=1), PULSE)
+
+
+def test_latch_with_inverted_gate_fails(tmp_path):
+    """A latch transparent while GATE is low follows D's new value; the bench must fail, not read "no flip"."""
+    target = strike("in1", -1, 1, cell="inverted_gate_latch")
+    with pytest.raises(qcrit.BenchError, match="inverted_gate_latch does not hold state 1 before the strike on in1"):
+        qcrit.run_strike(CASES / "inverted_gate_latch.spice", target, TYPICAL, PULSE, tmp_path)
+
+
+def one_step(tmp_path, netlist, target):
+    """The lowest scan point of a strike, through the bench's own deck and status line."""
+    folder = prepare(tmp_path)
+    (folder / "search.sp").write_text(qcrit.deck(netlist, target, TYPICAL, PULSE))
+    charge = qcrit.search_points(PULSE)[0]
+    with Session(folder / "search.sp") as session:
+        output = session.command(qcrit.step_command(charge, "scan", 0, target, PULSE))
+    return qcrit.parse_step(output, "scan", 0, charge, TYPICAL, target, PULSE)
+
+
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("moved", ["A", "B"])
+def test_celement_holds_while_its_inputs_disagree(tmp_path, state, moved):
+    target = strike("x", 1, state, cell="muller_keeper", state_node="x", moved=moved)
+    step = one_step(tmp_path, CASES / "muller_keeper.spice", target)
+    print(f"state {state}, {moved} moved: Q {step.values['q_low']:.3f} to {step.values['q_high']:.3f} V, "
+          f"x {step.values['state_low']:.3f} to {step.values['state_high']:.3f} V")
+    assert not step.flipped
+
+
+@pytest.mark.parametrize("moved", ["A", "B"])
+def test_celement_that_follows_its_inputs_fails(tmp_path, moved):
+    target = strike("x", 1, 1, cell="and_as_muller", state_node="x", moved=moved)
+    with pytest.raises(qcrit.BenchError, match="and_as_muller does not hold state 1"):
+        one_step(tmp_path, CASES / "and_as_muller.spice", target)
+
+
+def test_drive_refuses_a_wrong_input(tmp_path):
+    with pytest.raises(qcrit.BenchError, match="one of A and B must move"):
+        qcrit.deck(CASES / "muller_keeper.spice", strike("x", cell="muller_keeper", state_node="x"), TYPICAL, PULSE)
+    with pytest.raises(qcrit.BenchError, match="is a latch"):
+        qcrit.deck(REFERENCE, strike(moved="A"), TYPICAL, PULSE)
+
+
+def test_strikes_of_a_celement_cover_both_inputs():
+    from aster_keeper.library import Cell
+    record = Cell(None, ("x", "q"), "x", True, ("A", "B"))
+    found = qcrit.strikes("muller_keeper", record)
+    assert len(found) == 2 * 2 * 2 * 2
+    assert {s.moved for s in found} == {"A", "B"}

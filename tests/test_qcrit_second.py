@@ -68,7 +68,7 @@ Vpwl pwl_strike 0 PWL({pwl_current(charge)})
 
 def test_second_deck_agrees_with_the_search(tmp_path):
     corner, pulse = spec.corner("typ_1p20V_25C"), spec.pulse()
-    target = qcrit.Strike("aster_latch_ref_1", NODE, POLARITY, STATE, "nq")
+    target = qcrit.Strike("aster_latch_ref_1", NODE, POLARITY, STATE, "nq", True)
     found = qcrit.run_strike(Path("cells/aster_latch_ref_1.spice"), target, corner, pulse, tmp_path / "bench")
     assert found.outcome == "flip"
     figure = found.high

@@ -32,12 +32,12 @@ def test_bare_capture_limit_is_late(tmp_path, monkeypatch):
 
         def late_at(gap):
             d, g = 0.0186e-9, 0.0186e-9
-            reach = characterise.Edge("d", 0, True, d).ramp + characterise.Edge("gate", 0, True, g).ramp
-            data_at = 1e-9 + 2 * reach
-            clock = characterise.Edge("gate", data_at + gap, False, g)
+            data = characterise.Edge("d", 0, True, d)
+            data_at, clock_at = characterise.edge_times(gap, data.ramp, characterise.Edge("gate", 0, True, g).ramp)
+            clock = characterise.Edge("gate", clock_at, False, g)
             wave = bench.run(0, [characterise.Edge("d", data_at, True, d)], 1, [clock], characterise.LOADS[0],
-                             clock.time + characterise.phase(g), characterise.step_for(d))
-            return waves.delay(wave, "v(d)", "v(q)", corner.vdd, True, True, data_at - reach)
+                             max(data_at, clock_at) + characterise.phase(g))
+            return waves.delay(wave, "v(d)", "v(q)", corner.vdd, True, True, data_at - data.ramp)
 
         at_bare, at_stated = late_at(bare), late_at(stated)
     finally:

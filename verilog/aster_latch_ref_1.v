@@ -18,7 +18,7 @@ module aster_latch_ref_1 (D, GATE, Q);
   specify
     (D => Q) = (0.123, 0.122);
     (posedge GATE => (Q +: D)) = (0.171, 0.188);
-    $setup(D, negedge GATE, 0.027);
+    $setup(D, negedge GATE, 0.028);
     $hold(negedge GATE, D, 0.019);
     $width(posedge GATE, 0.120);
   endspecify

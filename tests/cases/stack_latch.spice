@@ -19,6 +19,8 @@ XP2 Q x VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 XP3 x Q VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XN3 x Q k VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 XN4 k VDD VSS VSS sg13_lv_nmos w=0.30u l=1.00u ng=1 m=1
-* a node that only a capacitor names, for the node check
+* a node on no transistor, for the node check; the resistor gives it a DC
+* path, so the operating point is not singular
 C0 x stray 1f
+R0 stray VSS 1g
 .ends stack_latch
