@@ -52,12 +52,11 @@ verilog: build-verilog
 
 views: cells build-lib build-verilog
 
-# the kit latch through the same characteriser, and the report beside it (after build-lib)
+# the kit latch through the same characteriser at the report's points, and the report (after build-lib)
 report: setup
 	test -f build/lib/aster_typ_1p20V_25C.lib || { echo "report: run make build-lib first"; exit 1; }
 	signoff extract signoff/aster.toml $(KIT_LATCH)
-	$(PY) -m aster_keeper lib $(KIT_LATCH) --corner typ_1p20V_25C --out build/lib_kit --prefix kit
-	$(PY) -m aster_keeper report $(CELLS) --lib build/lib/aster_typ_1p20V_25C.lib --kit-lib build/lib_kit/kit_typ_1p20V_25C.lib
+	$(PY) -m aster_keeper report $(CELLS) --lib build/lib/aster_typ_1p20V_25C.lib
 
 # extracted netlists, by signoff's own extraction
 extract: gds

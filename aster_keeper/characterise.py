@@ -459,6 +459,13 @@ def jobs():
     return found
 
 
+def point_jobs(points):
+    """The jobs that measure delays and setup at a few (transition ns, load pF) points only."""
+    found = [(kind, t, load) for t, load in points for kind in ("combinational", "clocked")]
+    found += [("setup", t, t, rising) for t, _ in points for rising in (True, False)]
+    return found + [("inputs",)]
+
+
 def run_job(job, netlist, cell, corner, folder, header_file=None):
     """One job in its own ngspice process and folder; returns (job, result, transients)."""
     name = "_".join(str(part) for part in job)
@@ -475,9 +482,9 @@ def _run_job(job, name, bench, cell, corner):
     """The measurement that a job names."""
     kind = job[0]
     if kind == "combinational":
-        result = {load: combinational(bench, job[1], load) for load in LOADS}
+        result = {load: combinational(bench, job[1], load) for load in job[2:] or LOADS}
     elif kind == "clocked":
-        result = {load: clocked(bench, job[1], load) for load in LOADS}
+        result = {load: clocked(bench, job[1], load) for load in job[2:] or LOADS}
     elif kind == "setup":
         _, d, g, rising = job
         reference = combinational(bench, d, LOADS[0])["cell_rise" if rising else "cell_fall"]
@@ -501,11 +508,12 @@ def _run_job(job, name, bench, cell, corner):
     return job, result, bench.count
 
 
-def measure(netlist: Path, cell: str, corner, folder: Path, header_file=None, workers=None):
+def measure(netlist: Path, cell: str, corner, folder: Path, header_file=None, workers=None, job_list=None):
     """All jobs of a cell at a corner, on a pool of workers; any failure fails the whole."""
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job, netlist, cell, corner, folder, header_file) for job in jobs()]
+        futures = [pool.submit(run_job, job, netlist, cell, corner, folder, header_file)
+                   for job in (job_list or jobs())]
         return [future.result() for future in futures]
 
 

@@ -117,10 +117,16 @@ def command_verilog(args):
 
 
 def command_report(args):
-    from aster_keeper import report
-    text = report.characterisation_report(args.corner, Path(args.lib), Path(args.kit_lib), args.cells or list(library.CELLS),
-                                          [f"{args.lib}: `make lib`", f"{args.kit_lib}: `make report`, the project's "
-                                           "characteriser on the kit latch's netlist from `signoff extract`",
+    from aster_keeper import characterise, report, spec, study
+    netlist = study.netlist_path(library.KIT_LATCH, "extracted")
+    corner = spec.corner(args.corner)
+    print(f"report: {library.KIT_LATCH} at {args.corner}, at the report's points", flush=True)
+    results = characterise.measure(netlist, library.KIT_LATCH, corner, Path("build/sim/report") / args.corner,
+                                   workers=args.workers, job_list=characterise.point_jobs(report.POINTS))
+    text = report.characterisation_report(args.corner, Path(args.lib), report.measured_figures(results),
+                                          args.cells or list(library.CELLS),
+                                          [f"{args.lib}: `make lib`", f"sg13g2_dlhq_1, project's characteriser: "
+                                           "`make report`, on the kit latch's netlist from `signoff extract`",
                                            f"kit's Liberty: sg13g2_stdcell_{args.corner}.lib of the kit"])
     target = Path(args.out)
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -180,7 +186,7 @@ def main(argv=None):
     report_parser.add_argument("cells", nargs="*")
     report_parser.add_argument("--corner", default="typ_1p20V_25C")
     report_parser.add_argument("--lib", default="lib/aster_typ_1p20V_25C.lib")
-    report_parser.add_argument("--kit-lib", default="build/lib_kit/kit_typ_1p20V_25C.lib")
+    report_parser.add_argument("--workers", type=int, default=None)
     report_parser.add_argument("--out", default="study/characterisation_typ_1p20V_25C.md")
     report_parser.set_defaults(run=command_report)
     from aster_keeper import spacing

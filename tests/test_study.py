@@ -1,0 +1,60 @@
+"""Study tables: reading the extracted critical charge from signoff's run."""
+
+import json
+
+import pytest
+
+from aster_keeper import study
+
+CELL, BENCH, CORNER = "aster_latch_ref_1", "qcrit_ref", "typ_1p20V_25C"
+
+
+def signoff_run(folder, figure, printed):
+    """A signoff run folder as the bench leaves it: values.csv, the bench's log and report.json."""
+    (folder / "spec" / BENCH / CORNER).mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\n{BENCH},{CORNER},{figure},fC,layout\n")
+    (folder / "spec" / BENCH / CORNER / "command.log").write_text(
+        "".join(f"{name} = {value}\n" for name, value in printed.items()))
+    (folder / "report.json").write_text(json.dumps({"figures": {f"spec.{BENCH}": figure}}))
+    return folder
+
+
+def printed(figure, flipped, first):
+    return {"qcrit_fC": figure, "qcrit_flipped": flipped, "qcrit_node_index": 0, "qcrit_polarity": -1,
+            "qcrit_state": 1, "qcrit_first_point": first, "qcrit_simulations": 151}
+
+
+@pytest.mark.parametrize("figure, flipped, first, outcome, text", [
+    (11.5649, 1, 0, "flip", "11.56"),
+    (0.1, 1, 1, "first", "<= 0.1"),
+    (200, 0, 0, "none", "no flip up to 200"),
+])
+def test_each_outcome_reaches_the_table(tmp_path, figure, flipped, first, outcome, text):
+    run = signoff_run(tmp_path, figure, printed(figure, flipped, first))
+    row = study.from_signoff(run, BENCH, CELL, CORNER)
+    print(f"{outcome}: {row}")
+    assert row["outcome"] == outcome and row["node"] == "in1" and row["polarity"] == "-"
+    assert study.charge_text(row) == text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"qcrit_first_point": None}, "lacks qcrit_first_point"),
+    ({"qcrit_flipped": 0, "qcrit_first_point": 1}, "name no outcome"),
+    ({"qcrit_first_point": 2}, "name no outcome"),
+    ({"qcrit_fC": 11.6}, "printed 11.6 fC"),
+])
+def test_garbled_bench_log_fails(tmp_path, change, message):
+    lines = printed(11.5649, 1, 0)
+    for name, value in change.items():
+        if value is None:
+            del lines[name]
+        else:
+            lines[name] = value
+    run = signoff_run(tmp_path, 11.5649, lines)
+    with pytest.raises(study.StudyError, match=message):
+        study.from_signoff(run, BENCH, CELL, CORNER)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="lacks"):
+        study.from_signoff(tmp_path, BENCH, CELL, CORNER)
