@@ -510,7 +510,7 @@ def _run_job(job, name, bench, cell, corner):
 
 def measure(netlist: Path, cell: str, corner, folder: Path, header_file=None, workers=None, job_list=None):
     """All jobs of a cell at a corner, on a pool of workers; any failure fails the whole."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_job, job, netlist, cell, corner, folder, header_file)
                    for job in (job_list or jobs())]

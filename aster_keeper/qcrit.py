@@ -427,7 +427,7 @@ def run_cell(netlist: Path, cell: str, record, corner, pulse, folder: Path, head
     import os
     from concurrent.futures import ThreadPoolExecutor
     jobs = strikes(cell, record)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
 
     def one(strike):
         return run_strike(netlist, strike, corner, pulse, Path(folder) / run_folder(strike), header_file)

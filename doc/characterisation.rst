@@ -26,10 +26,15 @@ Every input edge is a straight ramp whose 20 to 80% time is the table's
 transition, as signoff drives its own runs. Delays run from 50% of the input to
 50% of Q, slews from 20% to 80% of Q; the units are the kit's (ns, pF, pW, and
 pJ for internal energy). Each transient runs with ngspice's own step control
-(``method=gear reltol=1e-3``) and a maximum step of a twentieth of its input
-transition, writes its waveforms with ``wrdata``, and is measured in Python
-(aster_keeper/waves.py). A crossing that is not there, a short or garbled
-waveform, or any ngspice error stops the run.
+(``method=gear reltol=1e-3``) and a maximum step of 50 ps, writes its waveforms
+with ``wrdata``, and is measured in Python (aster_keeper/waves.py). ngspice puts
+a time point on every corner of an input ramp, and its truncation-error control
+takes short steps wherever a node moves, so the 50 ps limit only acts where
+nothing happens. Against the earlier limit of a twentieth of the input
+transition (0.93 ps at 18.6 ps), D to Q and GATE to Q at every transition with
+1 fF and 108 fF moved by 0.5 ps at most and their slews by 1.7 ps at most, at
+both corners (20 transients a corner, 2026-12-19). A crossing that is not
+there, a short or garbled waveform, or any ngspice error stops the run.
 
 The measurements are split into 37 jobs per cell and corner; each job runs in
 one ngspice process, in its own folder under build/sim/char/, and a pool of as
@@ -44,23 +49,21 @@ D to Q, combinational    GATE high, D rises then falls                          
                                                                                  108 fF
 GATE to Q, rising_edge   D moved while GATE was low, then GATE rises; once for   as above
 (non_unate)              a rising and once for a falling Q
-internal power of Q      the supply's energy of those transients; a rising Q's   as above
-                         load C V\ :sup:`2` is taken out
+internal power of Q      the supply's energy of those transients, from the start  as above
+                         of the input edge to the start of the next edge; a
+                         rising Q's load C V\ :sup:`2` is taken out
 setup_falling,           searches, below                                         18.6 and 1263 ps on D by
 hold_falling                                                                     18.6 and 1263 ps on GATE
 min_pulse_width of GATE  search, below                                           18.6 and 1263 ps
-passive power of D       D toggles with GATE low; GATE toggles with D at Q        the five transitions
-and GATE
+passive power of D       D moves with GATE low, each edge away from the stored     the five transitions
+and GATE                 value: it rises with 0 stored and falls with 1 stored;
+                         GATE toggles with D at Q
 pin capacitance          charge over swing of the driving source at 18.6 ps,     one value per pin and edge
-                         both edges, each side state; the mean is stated
+                         both edges, each side state; the larger side state
+                         is stated (below)
 leakage                  static power from all sources in the six states of      one value per state
                          D, GATE and Q
 =======================  ======================================================  ==========================
-
-The plan asks for grid points to be added where a table bends sharply. The
-characteriser does not add any yet (signoff/pending, plan:char:bend_points);
-signoff's ``arcs`` check compares each table at its sharp bends too, and
-aster_latch_ref_1's tables pass there at both corners.
 
 Constraints
 -----------
@@ -78,11 +81,59 @@ delay after a setup-limited arrival is not optimistic:
   value with its GATE to Q delay no more than 10% over a long pulse's, taking
   the larger of the two values of D; a pulse is no shorter than its own edges.
 
-Each is a bisection to 1 ps between ends that are checked first (the lower must
-fail and the upper must work; an undecided search stops the run). signoff's
-``arcs`` check simulates each constraint again at one grid point and finds that
-the cell works at the stated value and is disturbed 30% short of it, at both
-corners.
+Each search closes a bracket to 1 ps between ends that are checked first (the
+lower must fail and the upper must work; where one does not, the bracket moves
+past it and doubles, at most four times, and an undecided search stops the
+run). Its starting bracket is half the two edges' ramps plus 0.2 ns either side
+of zero. Each point gives a margin: how far Q's delay lies over its limit, or
+how far Q's disturbance lies over 10% of the supply. The search halves the
+bracket until it is narrower than 40 ps with a measured margin at both ends,
+and then puts the next point where the line between the two ends' margins
+crosses zero (regula falsi, with the Illinois rule that halves the margin of an
+end that stays twice), or one picosecond past the end that moved last where
+that line lands within a picosecond of it. A point where nothing is captured
+has no margin, and the search halves there. Every edge of every point starts
+after 0.2 ns of quiet time, however far the gap moves it, so both ends of the
+bracket are always simulated. signoff's ``arcs`` check simulates each
+constraint again at one grid point and finds that the cell works at the stated
+value and is disturbed 30% short of it, at both corners (``signoff run
+signoff/aster.toml --only arcs,liberty,logic,rebuilt``, 2026-12-19).
+
+Pin capacitance
+---------------
+
+A timing tool takes one capacitance for the net that drives a pin, so the
+Liberty states the larger of the two side states for each pin and edge. D of
+aster_latch_ref_1 reaches its input transmission gate with no buffer: it sees
+1.45 fF with GATE low and 6.15 fF with GATE high, where in1, I1's input and the
+feedback gate's junctions hang on it. The library states 6.144 fF (typical) and
+6.183 fF (slow). signoff's ``arcs`` check measures 1.449 to 6.146 fF and 1.527
+to 6.184 fF and accepts both values (the run named above). GATE drives one
+inverter and sees 2.54 fF in either state.
+
+Internal energy of D while the latch is closed
+----------------------------------------------
+
+D's edge with GATE low moves charge through what couples D to the nodes that the
+supplies hold: the drain junctions of the input gate's devices, their gate
+overlaps to clk and clkb, and the wiring. A falling D draws that charge from VDD
+for the PMOS side and a rising D returns it, so the two edges' energies nearly
+cancel; what is left is the difference between the two stored states. The
+characteriser measures each edge away from the stored value, as signoff's
+``arcs`` check does. It first measured both edges with 0 stored, so its rise
+and fall (-1.0895 and +1.0897 fJ at 18.6 ps) summed to 0.00022 fJ against the
+0.1156 fJ that signoff's supplies give. With the fall taken with 1 stored
+(+1.2012 fJ) the sum is 0.1155 fJ at the typical corner and 0.0934 fJ at the
+slow corner, against signoff's 0.1156 and 0.0924 fJ.
+
+tests/test_characterise.py compares the fall with a hand calculation of the
+charge that couples D to VDD-held nodes, from the extracted netlist and the
+kit's PMOS model: T1's PMOS drain junction to its N-well (area, STI and gate-edge
+perimeters, each with its built-in voltage and grading), 0.387 fC over a 1.2 V
+swing; its gate overlap to clkb, eps_ox / TOXOVO x LOV x W x 1.2 V = 0.393 fC;
+and 0.197 fF of wiring from D to VDD and clkb. That gives 1.220 fJ against 1.201
+fJ in the Liberty. The test allows 0.75 to 1.33 times the hand figure and needs
+the rise to be negative, so a factor of 2 or a swapped edge fails it.
 
 Results
 -------
@@ -95,19 +146,26 @@ fF; setup and hold at 18.6 ps on D and GATE). The project's figures are from
 figure (ps)                       aster_latch_ref_1,  sg13g2_dlhq_1,    aster_latch_ref_1,  sg13g2_dlhq_1,
                                   typ_1p20V_25C       kit, typ          slow_1p08V_125C     kit, slow
 ================================  ==================  ================  ==================  ================
-D to Q, rise / fall               82.8 / 84.3         176.5 / 156.2     133.4 / 133.9       273.1 / 241.2
-GATE to Q, rise / fall            130.5 / 149.6       150.5 / 160.5     210.1 / 240.3       232.7 / 250.3
-setup, D rise / fall              18.6 / -4.1         102.7 / 46.5      31.5 / -2.8         158.9 / 75.8
-hold, D rise / fall               -12.1 / 19.8        -95.4 / -36.7     -21.4 / 27.5        -146.7 / -61.1
+D to Q, rise / fall               82.9 / 84.4         176.5 / 156.2     133.4 / 134.0       273.1 / 241.2
+GATE to Q, rise / fall            130.5 / 149.7       150.5 / 160.5     210.2 / 240.4       232.7 / 250.3
+setup, D rise / fall              19.0 / -3.4         102.7 / 46.5      31.4 / -2.6         158.9 / 75.8
+hold, D rise / fall               -12.2 / 20.1        -95.4 / -36.7     -21.0 / 27.4        -146.7 / -61.1
 ================================  ==================  ================  ==================  ================
 
 The reference latch passes D straight through its input transmission gate to
 in1, where sg13g2_dlhq_1 first inverts D and writes it through a clocked
 inverter; so its D to Q delay is about half the kit latch's and its setup time
-far shorter. Its hold time for a falling D is positive (19.8 ps at the typical
+far shorter. Its hold time for a falling D is positive (20.1 ps at the typical
 corner): a falling D that arrives up to that late after GATE's 50% point still
-disturbs in1. study/characterisation_typ_1p20V_25C.md puts the project's characteriser on
-sg13g2_dlhq_1 beside the kit's own figures at three grid points.
+disturbs in1. study/characterisation_typ_1p20V_25C.md puts the project's
+characteriser on sg13g2_dlhq_1 beside the kit's own figures at three grid
+points; ``make report`` simulates the kit latch at those points only.
+
+The plan asks for grid points to be added where a table bends sharply. The
+characteriser does not add any yet (signoff/pending, plan:char:bend_points).
+signoff's ``arcs`` check compares each table at its sharp bends too, and
+aster_latch_ref_1's tables pass there at both corners (the run named under
+Constraints).
 
 Second computation
 ------------------
@@ -124,7 +182,11 @@ hand figure, which a factor of 2 would break.
 Cost
 ----
 
-From ``make lib verilog`` on 2026-12-19 on this machine's 8 cores: 350
-transients per cell and corner; 106 s (typical) and 113 s (slow) of wall time,
-19.2 core-minutes for both corners. The searches take most of it: each setup or
-hold search is 13 to 17 transients, most of them at the finest step.
+A latch at one corner is 37 jobs and about 350 transients. Run one job after
+another in one process on this machine (2026-12-19), aster_latch_ref_1 at
+typ_1p20V_25C took 77.6 core-seconds: the setup and hold searches 216
+transients and 40 s, the delay tables 50 transients and 19 s, the pulse-width
+searches 35 transients and 11 s, the rest 20 transients and 8 s. ``make
+lib`` for both corners on 8 cores took 23 s of wall time and 171 core-seconds,
+since eight ngspice processes at once run slower each. doc/budget.rst holds
+the figures of the CI run on two cores.

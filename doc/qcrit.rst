@@ -12,25 +12,60 @@ The bench
 
 aster_keeper/qcrit.py writes one ngspice deck for each search. The cell is
 instantiated by the port names of its ``.subckt`` line, so the kit latch's order
-(Q D GATE VDD VSS) needs nothing special.
+(Q D GATE VDD VSS) needs nothing special. The ports tell the bench the cell's
+kind: a latch has D GATE Q, a C-element A B Q.
+
+The held state is set up by the operating point, not written by a transient:
+
+=================  ==================================================================
+cell kind          inputs during the whole run
+=================  ==================================================================
+latch              GATE low (closed), D at the other value, so a flip cannot be
+                   undone through the input gate
+C-element          one input at the state, the moved input at the other value, so
+                   the inputs disagree; each input is moved in its own search
+=================  ==================================================================
+
+Node sets on Q and the cell's main state node choose which of the two stable
+states the operating point finds; ngspice drops them once it has found it, so
+the state is a true DC solution. The transient then runs 2.07 ns:
 
 =================  =====================================================================
 time               what the bench does
 =================  =====================================================================
-0 to 1.0 ns        GATE high, D at the state to hold: the state is written
-1.0 ns             GATE falls (50 ps): the latch is closed
-1.3 ns             D moves to the other value (50 ps), so a flip cannot be undone through
-                   the input gate
-2.0 ns             the strike: ngspice's EXP source with both delays equal,
+0 to 50 ps         the held state; Q and the state node are checked (below)
+50 ps              the strike: ngspice's EXP source with both delays equal,
                    i(t) = I0 (exp(-t/tf) - exp(-t/tr)), whose charge is I0 (tf - tr)
-3.5 ns and 4.0 ns  Q and the cell's main state node are read
+1.55 ns, 2.05 ns   Q and the cell's main state node are read
 =================  =====================================================================
+
+Each step of a search changes only the strike's amplitude, with ``alter`` on
+the EXP source, and runs the transient again in the same ngspice process.
+
+An operating point holds the stack nodes that float while the cell holds at
+their DC levels, where a written state leaves them at the charge that the last
+edge put on them. sg13g2_dlhq_1 has two such nodes: with 1 stored and D moved
+to 0, net4 sits at 1.20 V at the operating point and at 1.40 V 0.7 ns after a
+written D edge, and net9 at 1.03 V against 0.80 V (typ_1p20V_25C, extracted;
+ngspice runs of the two set-ups on 2026-12-19). Its least extracted critical
+charge at the typical corner moved from 8.70 fC with the written state to
+8.82 fC with the operating point; aster_latch_ref_1's did not move.
 
 A positive strike drives current into the node (a hole collected at a PMOS
 drain), a negative one draws it out (an electron at an NMOS drain). The pulse's
 time constants, the bench's maximum time step, the search range, the bracket,
 the read time, the charge tolerance and the load on Q are stated once, under
 ``[vars]`` in signoff/aster.limits.toml.
+
+The cell holds its state when Q and its main state node each lie within 10% of
+the supply (0.12 V at typ_1p20V_25C) of the rails that the state calls for, at
+30 ps and throughout the first 50 ps, in every step of the search and of its
+confirmation. A cell that does not, because it follows its input or stores
+nothing, stops the search with an error that names the cell, the struck node
+and the state; it can never read as "no flip". tests/test_qcrit.py runs the
+bench on tests/cases/inverted_gate_latch.spice (the reference latch with its two
+clock phases exchanged) and on tests/cases/and_as_muller.spice (an AND gate with
+a C-element's ports), and both fail so.
 
 The cell has flipped when Q and its main state node have both crossed VDD/2 and
 stay there at both reading times. The struck node itself is not looked at: a
@@ -39,20 +74,21 @@ case R4), and tests/test_qcrit.py strikes such a node in
 tests/cases/stack_latch.spice. The storage nodes and the main state node of each
 cell are listed once, in aster_keeper/library.py:
 
-=================  ===============  ================
-cell               storage nodes    main state node
-=================  ===============  ================
-aster_latch_ref_1  in1, nq, lo1     nq
-sg13g2_dlhq_1      qint, qint_b     qint_b
-=================  ===============  ================
+=================  ===============  ================  ==========================
+cell               storage nodes    main state node   state node holds
+=================  ===============  ================  ==========================
+aster_latch_ref_1  in1, nq, lo1     nq                the complement of Q
+sg13g2_dlhq_1      qint, qint_b     qint_b            the complement of Q
+=================  ===============  ================  ==========================
 
 The search
 ----------
 
-One ngspice process, kept open in pipe mode, runs a whole search with
-``alterparam`` and ``reset``:
+One ngspice process, kept open in pipe mode, runs a whole search:
 
-1. an eight-point scan from 0.1 fC to 200 fC on a logarithmic scale;
+1. a scan of eight points from 0.1 fC to 200 fC on a logarithmic scale, from
+   the lowest upwards, which stops at its first flipping point: the bisection
+   only needs the lowest one;
 2. if no point flips, the result is "no flip up to 200 fC";
 3. if the lowest point flips, the result is "flips at 0.1 fC or less";
 4. otherwise it bisects on a log scale from the lowest flipping point
@@ -81,6 +117,7 @@ a number.
 * A trace that is not the search that its scan and flips call for (the harness
   replays the search from the printed steps).
 * A confirmation that does not hold.
+* A cell that does not hold the state before the strike (above).
 
 The least value over nodes, polarities and states is the cell's critical charge.
 "No flip up to 200 fC" sorts above every finite value, and where a number is

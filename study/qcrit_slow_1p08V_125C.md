@@ -3,8 +3,8 @@
 
 | cell | netlist | least Qcrit (fC) | node | polarity | state | least node spacing (um) |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 | schematic | 6.78 | qint | - | 1 | 0.795 |
-| sg13g2_dlhq_1 | extracted | 6.95 | qint | - | 1 | 0.795 |
+| sg13g2_dlhq_1 | schematic | 6.95 | qint | - | 1 | 0.795 |
+| sg13g2_dlhq_1 | extracted | 7.07 | qint | - | 1 | 0.795 |
 | aster_latch_ref_1 | schematic | 9.04 | in1 | - | 1 | 0.130 |
 | aster_latch_ref_1 | extracted | 9.08 | in1 | - | 1 | 0.130 |
 

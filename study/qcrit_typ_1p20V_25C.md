@@ -3,8 +3,8 @@
 
 | cell | netlist | least Qcrit (fC) | node | polarity | state | least node spacing (um) |
 | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 | schematic | 8.59 | qint | - | 1 | 0.795 |
-| sg13g2_dlhq_1 | extracted | 8.70 | qint | - | 1 | 0.795 |
+| sg13g2_dlhq_1 | schematic | 8.74 | qint | - | 1 | 0.795 |
+| sg13g2_dlhq_1 | extracted | 8.82 | qint | - | 1 | 0.795 |
 | aster_latch_ref_1 | schematic | 11.71 | in1 | - | 1 | 0.130 |
 | aster_latch_ref_1 | extracted | 11.56 | in1 | - | 1 | 0.130 |
 
