@@ -37,8 +37,8 @@ both corners (20 transients a corner, 2026-12-19). A crossing that is not
 there, a short or garbled waveform, or any ngspice error stops the run.
 
 The measurements are split into 37 jobs per cell and corner; each job runs in
-one ngspice process, in its own folder under build/sim/char/, and a pool of as
-many workers as the machine has cores runs them.
+one ngspice process, in its own folder under build/sim/char/, and a pool of one
+worker for each core that the run may use runs them.
 
 =======================  ======================================================  ==========================
 table                    what is simulated                                       grid

@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed twice before design work: once by three reviewers who
 worked cases with ngspice and the flow (findings 1 to 10), and once by reading
-the plan and its specification (cases R1 to R4). This table keeps each finding
-with its failing case, the fix the project took, and the test or run that covers
-it. "Open" names what will cover it; every open row has a row in
-signoff/pending.
+the plan and its specification (cases R1 to R4). After the first landing the
+plan's own review had a further round (findings 11 to 15), and a review of the
+landed tree found faults in it (items 1 to 7 of the repair). This page keeps
+each finding with its failing case, the fix the project took, and the test or
+run that covers it. "Open" names what will cover it; every open row has a row
+in signoff/pending.
 
 First review
 ------------
@@ -147,9 +149,11 @@ a row of the project's own configuration.
        values at both corners: the cell works at each and is disturbed 30%
        short of it. The case held for the plan: on aster_latch_ref_1's
        extracted netlist (typ_1p20V_25C, 18.6 ps edges) the bare capture limit
-       is 14.7 ps, where Q comes 130.0 ps after D against a table delay of 82.8
-       ps; at the stated 18.6 ps it comes after 90.3 ps
-       (tests/test_setup_rule.py keeps the case).
+       is 15.3 ps, where Q comes 110.6 ps after D against a table delay of 82.9
+       ps; at the stated 19.0 ps it comes after 89.1 ps
+       (tests/test_setup_rule.py keeps the case; the figures are its printout
+       under ``make test`` on 2026-12-19, with the characteriser's 50 ps step
+       and interpolating search).
    * - R3
      - The fourth C-element raises the output request before it opens the fourth
        latch, so a receiver sampling on the request takes the old token.
@@ -167,5 +171,126 @@ a row of the project's own configuration.
      - fixed in the bench: aster_keeper/qcrit.py decides a flip from Q and the
        main state node; tests/test_qcrit.py,
        test_stack_node_that_recovers_counts_as_flip, strikes the stack node k of
-       tests/cases/stack_latch.spice, which flips the latch at 12.0 fC and
-       returns to 0 V itself (typ_1p20V_25C).
+       tests/cases/stack_latch.spice, which flips the latch at 12.015 fC and
+       returns to 0 V itself (typ_1p20V_25C; the test's printout under ``make
+       test`` on 2026-12-19).
+
+Third round of the plan's review
+--------------------------------
+
+Findings 11 to 15 of the plan's review after the first landing. Each fix is in
+the plan; this table says where the project stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - fix
+     - status
+   * - 11
+     - ORFS removes the matched delay: remove_buffers in global placement and
+       Yosys's mapping drop the buffer chain of the output request.
+     - keep attribute in the RTL, set_dont_touch before global placement, and a
+       check that reads every chain instance back from 6_final.odb, with a case
+       where one is missing.
+     - open: the block (plan:block:matched_delay_chain).
+   * - 12
+     - The budget did not add up: about 580 searches and Liberty of 13 cells
+       came to about 61 minutes on two cores.
+     - targets of 3 core-seconds a search and 80 core-seconds a latch and
+       corner.
+     - covered here: doc/budget.rst recounts with the plan's formula from the
+       CI run on two cores. The characterisation meets its target; the search
+       does not (plan:budget:qcrit_search).
+   * - 13
+     - A larger D capacitance could fail signoff's arcs check.
+     - state the larger value only where signoff's capacitance item passes.
+     - covered here: the Liberty states the transparent 6.144 fF (typical) and
+       6.183 fF (slow), and the capacitance items pass (doc/characterisation.rst,
+       Pin capacitance); tests/test_characterise.py,
+       test_pin_capacitance_takes_the_larger_state_in_both_orders.
+   * - 14
+     - A C-element without its keeper holds while its inputs disagree and flips
+       at a few femtocoulombs; a test that demands a guard failure or a flip at
+       the first scan point fails on a correct bench.
+     - the test expects a finite flip below the intact cell and below 1.5 times
+       C_x times the trigger threshold.
+     - open: the C-element (plan:test:keeperless_celement). The bench already
+       holds C-elements (tests/test_qcrit.py,
+       test_celement_holds_while_its_inputs_disagree).
+   * - 15
+     - Same-sign pulses on the kit latch's qint and qint_b pair push one node
+       towards a flip and the other away.
+     - each node of a pair gets the polarity that pushes it away from its held
+       value.
+     - open: the DICE two-node study (plan:study:two_node_strike).
+
+Repair of the landed tree
+-------------------------
+
+A review of the landed tree found these faults by reading and from the budget.
+Each was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - The bench never checked that the cell holds the written state. A latch
+       with its GATE sense inverted follows D, nothing flips, and the row reads
+       "no flip up to 200 fC", which passes the specification's minimum.
+     - Q and the state node must lie within 10% of the supply of their rails,
+       at 30 ps and throughout the first 50 ps, in every step, or the search
+       fails naming the cell, node and state; the same for C-elements, with
+       their inputs disagreeing.
+     - tests/test_qcrit.py: test_latch_with_inverted_gate_fails
+       (tests/cases/inverted_gate_latch.spice), test_held_state_band (0.119 V
+       passes, 0.121 V fails, on each of the six readings),
+       test_held_state_follows_the_senses,
+       test_celement_holds_while_its_inputs_disagree (tests/cases/muller_keeper.spice),
+       test_celement_that_follows_its_inputs_fails (tests/cases/and_as_muller.spice).
+   * - 2
+     - waves.excursion read a window with no sample as 0 V, "Q kept its
+       value"; hold_search called an unsimulated point a failure when the D
+       edge fell before t = 0; the study printed a flip at the lowest scan
+       point as 0.10 instead of "<= 0.1".
+     - excursion interpolates its window's ends and fails on a window outside
+       the waveform; every edge of a constraint search starts after 0.2 ns of
+       quiet time, so every bracket end is simulated; the bench prints
+       ``qcrit_first_point`` and the study carries the outcome.
+     - tests/test_characterise.py: test_excursion_window_past_the_end_fails,
+       test_excursion_between_two_samples, test_both_edges_simulated_at_every_gap;
+       tests/test_study.py: test_each_outcome_reaches_the_table (all three),
+       test_garbled_bench_log_fails, test_missing_run_fails.
+   * - 3
+     - The project tested OpenSTA and Yosys reading its Liberty, and the probes
+       ran and parsed the kit's DRC deck: checks that signoff makes.
+     - Both tests removed; the probes only draw their layouts, and
+       doc/layout.rst names the run that made its counts.
+     - the removal itself (tests/test_liberty.py, probes/).
+   * - 6
+     - Internal energy of D while the latch is closed: 0.00022 fJ in the
+       Liberty against 0.1156 fJ in signoff's run. The characteriser measured
+       both D edges with 0 stored, where the two edges cancel; signoff takes
+       each edge away from the stored value.
+     - D rises with 0 stored and falls with 1 stored; the sum is now 0.1155 fJ
+       (typical) and 0.0934 fJ (slow) against signoff's 0.1156 and 0.0924 fJ.
+     - tests/test_characterise.py,
+       test_closed_latch_d_energy_against_junction_and_overlap_charge: the fall
+       energy against the hand calculation of T1's junction, overlap and
+       wiring charge to VDD (1.201 fJ against 1.220 fJ).
+   * - found here
+     - The energy window of a rising Q ended 1 ns after the input edge, before
+       Q had settled under 108 fF, so rise_power of D to Q at 18.6 ps and
+       108 fF read low: 1.3 fJ where it is 5.4 fJ at the typical corner, and
+       -17.2 fJ where it is 3.9 fJ at the slow one.
+     - Each energy window runs from the start of its input edge to the start
+       of the next edge.
+     - signoff's ``arcs`` energy items at both corners; the rebuilt Liberty
+       (doc/characterisation.rst).

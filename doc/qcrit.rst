@@ -133,8 +133,8 @@ cell by hand::
     .venv/bin/python -m aster_keeper qcrit aster_latch_ref_1 --netlist schematic extracted --corner typ_1p20V_25C
 
 Each search runs in its own folder under build/sim/qcrit/, with its deck and
-ngspice's whole output, and a pool of as many workers as the machine has cores
-runs the searches. Results are saved as JSON under build/qcrit/.
+ngspice's whole output, and a pool of one worker for each core that the run may
+use (``taskset`` limits them) runs the searches. Results are saved as JSON under build/qcrit/.
 
 Under signoff, the bench ``qcrit_ref`` of signoff/aster.toml runs the same
 searches on signoff's own extracted netlist at each corner and prints
@@ -145,16 +145,16 @@ run (signoff's spec/values.csv and the bench's log), so those searches run once.
 Results
 -------
 
-From ``make study`` on 2026-12-19 (this machine, 8 cores), the extracted rows of
-aster_latch_ref_1 from ``signoff run signoff/aster.toml --only spec`` the same
-day:
+The rows of sg13g2_dlhq_1 and the schematic rows are from ``make study`` on
+2026-12-19 (this machine, 8 cores); the extracted rows of aster_latch_ref_1
+from the bench qcrit_ref of ``signoff run signoff/aster.toml`` the same day:
 
 =================  ==========  ================  ================  ===============
 cell               netlist     typ_1p20V_25C     slow_1p08V_125C   node, polarity,
                                (fC)              (fC)              state
 =================  ==========  ================  ================  ===============
-sg13g2_dlhq_1      schematic   8.59              6.78              qint, -, 1
-sg13g2_dlhq_1      extracted   8.70              6.95              qint, -, 1
+sg13g2_dlhq_1      schematic   8.74              6.95              qint, -, 1
+sg13g2_dlhq_1      extracted   8.82              7.07              qint, -, 1
 aster_latch_ref_1  schematic   11.71             9.04              in1, -, 1
 aster_latch_ref_1  extracted   11.56             9.08              in1, -, 1
 =================  ==========  ================  ================  ===============
@@ -178,8 +178,10 @@ Two figures are checked apart from the bench:
   checks that a positive strike raises the node and a negative one lowers it.
 * **The critical charge.** tests/test_qcrit_second.py runs the search for
   aster_latch_ref_1's weakest strike (in1, negative, state 1, schematic,
-  typ_1p20V_25C; 11.713 fC on 2026-12-19), then simulates the strike again with
-  a deck written apart: a PWL current sampled every 1 ps in Python, other write
-  and close times, batch mode with ``.meas`` lines. The latch holds at 0.97
+  typ_1p20V_25C; 11.713 fC under ``make test`` on 2026-12-19), then simulates
+  the strike again with a deck written apart: a PWL current sampled every 1 ps
+  in Python, a state written by a transient (GATE high, then closed, then D
+  moved) where the bench starts from an operating point, batch mode with
+  ``.meas`` lines. The latch holds at 0.97
   times the bench's figure and flips at 1.03 times it. A factor of 2 or a
   swapped polarity would break one of the two.

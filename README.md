@@ -11,9 +11,11 @@ sg13g2_dlhq_1.
 
 | cell | circuit | ports | size | area against sg13g2_dlhq_1 | least critical charge, extracted, typ / slow |
 | --- | --- | --- | --- | --- | --- |
-| aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 | 11.56 / 9.08 fC (sg13g2_dlhq_1: 8.70 / 6.95 fC) |
+| aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 | 11.56 / 9.08 fC (sg13g2_dlhq_1: 8.82 / 7.07 fC) |
 
-The critical charges are from `make study` on 2026-12-19; study/ holds the tables.
+The critical charges of aster_latch_ref_1 are from the bench qcrit_ref of `signoff run
+signoff/aster.toml` on 2026-12-19, those of sg13g2_dlhq_1 from `make study` the same day;
+the size is from `make study`. study/ holds the tables.
 
 The rest of the plan (ST, cascode ST, DICE and SEM latches, C-elements, the mutex, the
 flip-flop, the _2 drives and the block) is listed in signoff/pending until it is built.
@@ -37,7 +39,7 @@ because this machine's default is sky130A; the Makefile sets it for you.
 | `make lef` | rewrites the committed lef/ from the GDS |
 | `make lib` | characterises the cells at both corners and rewrites lib/ |
 | `make verilog` | rewrites verilog/, with specify delays from the typical Liberty |
-| `make report` | characterises sg13g2_dlhq_1 the same way and writes study/characterisation_typ_1p20V_25C.md |
+| `make report` | characterises sg13g2_dlhq_1 the same way at the report's points and writes study/characterisation_typ_1p20V_25C.md |
 | `make extract` | `signoff extract`, into build/extracted |
 | `make signoff` | `signoff run signoff/aster.toml`, whole |
 
