@@ -3,7 +3,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := aster_latch_ref_1
+CELLS := aster_latch_ref_1 aster_latch_st_1 aster_latch_cascst_1
 KIT_LATCH := sg13g2_dlhq_1
 # cells whose extracted critical charge is read from signoff's run instead of run again
 STUDY_SIGNOFF_CELLS ?=

@@ -93,21 +93,26 @@ class Bench:
 
     def __init__(self, netlist: Path, cell: str, corner, folder: Path, header_file=None):
         self.cell, self.corner, self.vdd = cell, corner, corner.vdd
+        self.netlist, self.header_file = netlist, header_file
         self.folder = prepare(folder, header_file)
-        models = f".include {header_file}\n" if header_file else header(corner)
-        ports = _ports(netlist, cell)
-        nets = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
-        deck = (f"characterisation of {cell}\n{models}"
-                f".include {Path(netlist).resolve()}\n"
-                f"Vsupply vdd 0 {self.vdd:g}\n"
-                f"Vdata d 0 PWL(0 0 1 0)\n"
-                f"Vclock gate 0 PWL(0 0 1 0)\n"
-                f"Xcell {' '.join(nets[p.upper()] for p in ports)} {cell}\n"
-                f"Cload q 0 1f\n"
-                f".option {OPTIONS}\n.end\n")
-        (self.folder / "bench.sp").write_text(deck)
+        (self.folder / "bench.sp").write_text(self.deck("PWL(0 0 1 0)", "PWL(0 0 1 0)"))
         self.session = Session(self.folder / "bench.sp")
         self.count = 0
+
+    def deck(self, data, clock, extra=""):
+        """The cell with its supply, its two drivers (these source values) and its load."""
+        models = f".include {self.header_file}\n" if self.header_file else header(self.corner)
+        ports = _ports(self.netlist, self.cell)
+        nets = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
+        return (f"characterisation of {self.cell}\n{models}"
+                f".include {Path(self.netlist).resolve()}\n"
+                f"Vsupply vdd 0 {self.vdd:g}\n"
+                f"Vdata d 0 {data}\n"
+                f"Vclock gate 0 {clock}\n"
+                f"Xcell {' '.join(nets[p.upper()] for p in ports)} {self.cell}\n"
+                f"Cload q 0 1f\n"
+                f"{extra}"
+                f".option {OPTIONS}\n.end\n")
 
     def run(self, data_start, data_edges, clock_start, clock_edges, load_pf, stop, step=MAX_STEP):
         """One transient; returns its waveforms."""
@@ -424,27 +429,50 @@ def passive_energy(bench: Bench, transition_ns):
 
 
 def leakage(bench: Bench):
-    """Static power from all sources in each state of D, GATE and Q (pW)."""
-    vdd, quick = bench.vdd, QUICK * 1e-9
+    """Static power from all sources in each state of D, GATE and Q (pW), at the operating point.
+
+    A transient leaves stack nodes that a device charges in its
+    subthreshold region still settling nanoseconds later, so each state is
+    an operating point of its own deck: D and GATE at their levels, and node
+    sets on Q and the cell's main state node for the stored value.
+    """
+    from aster_keeper import library
+    vdd = bench.vdd
+    record = library.CELLS.get(bench.cell) or library.KIT_CELLS.get(bench.cell)
     found = []
     for stored in (0, 1):
         for clock in (0, 1):
             for data in (0, 1):
                 if clock and data != stored:
                     continue
-                # write the stored value, then set GATE and D, then settle
-                gate_edges = [] if clock else [Edge("gate", 2e-9, False, quick)]
-                data_edges = [] if data == stored else [Edge("d", 3e-9, bool(data), quick)]
-                stop = 10e-9
-                wave = bench.run(stored, data_edges, 1, gate_edges, LOADS[0], stop, 20e-12)
-                q = waves.value_at(wave, "v(q)", stop - 10e-12)
-                if (q > vdd / 2) != bool(stored):
-                    raise CharacteriseError(f"{bench.cell} lost its stored {stored} at D={data} GATE={clock}")
-                current = {probe: waves.value_at(wave, probe, stop - 10e-12) for probe in ("i(vsupply)", "i(vdata)", "i(vclock)")}
-                power = -vdd * current["i(vsupply)"] - data * vdd * current["i(vdata)"] - clock * vdd * current["i(vclock)"]
                 when = f"{'' if data else '!'}D&{'' if clock else '!'}GATE&{'' if stored else '!'}Q"
+                sets = f"v(q)={stored * vdd:g}"
+                if record is not None:
+                    sets += f" v(xcell.{record.state})={(stored ^ record.state_inverted) * vdd:g}"
+                name = f"leakage_{when.replace('&', '_').replace('!', 'n')}.sp"
+                (bench.folder / name).write_text(bench.deck(f"{data * vdd:g}", f"{clock * vdd:g}", f".nodeset {sets}\n"))
+                with Session(bench.folder / name) as session:
+                    output = session.command("op\nlet vq = v(q)\nlet isup = i(vsupply)\nlet idata = i(vdata)\n"
+                                             "let iclock = i(vclock)\necho LEAK $&vq $&isup $&idata $&iclock")
+                bench.count += 1
+                q, supply, data_current, clock_current = leak_line(output, when)
+                if (q > vdd / 2) != bool(stored):
+                    raise CharacteriseError(f"{bench.cell} does not hold {stored} at D={data} GATE={clock}: "
+                                            f"Q is {q:.3f} V at the operating point")
+                power = -vdd * supply - data * vdd * data_current - clock * vdd * clock_current
                 found.append((when, power * 1e12))
     return found
+
+
+def leak_line(output: str, when: str):
+    """The four numbers of a leakage state's LEAK line."""
+    lines = [line.split()[1:] for line in output.splitlines() if line.startswith("LEAK ")]
+    try:
+        if len(lines) != 1 or len(lines[0]) != 4:
+            raise ValueError
+        return [float(word) for word in lines[0]]
+    except ValueError as error:
+        raise CharacteriseError(f"the operating point of {when} printed no LEAK line that parses") from error
 
 
 # jobs

@@ -1,6 +1,7 @@
 """aster-keeper command line."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -47,19 +48,22 @@ def command_qcrit_signoff(args):
 
 def command_qcrit_tables(args):
     import json
-    from aster_keeper import spacing, spec, study
+    from aster_keeper import size, spacing, spec, study
     cells = [library.KIT_LATCH, *library.CELLS]
     spacings = {library.KIT_LATCH: spacing.kit_spacing().distance}
     spacings |= {name: spacing.cell_spacing(Path(args.gds), name).distance for name in library.CELLS}
+    areas = {library.KIT_LATCH: math.prod(size.boundary(size.kit_gds(), library.KIT_LATCH))}
+    areas |= {name: math.prod(size.boundary(Path(args.gds) / f"{name}.gds", name)) for name in library.CELLS}
     signed = set(args.signoff_cells or [])
     for corner in spec.corners():
         rows, runs = [], [f"schematic rows and the extracted rows of {', '.join(c for c in cells if c not in signed)}: "
                           f"`aster-keeper qcrit` ({args.made_by})",
-                          f"node spacing: `aster-keeper spacing` on the GDS of `make gds`"]
+                          f"node spacing: `aster-keeper spacing` on the GDS of `make gds`; area: the cells' "
+                          f"prBoundary in the same GDS and in the kit's"]
         for name in cells:
             for netlist in study.NETLISTS:
                 if netlist == "extracted" and name in signed:
-                    row = study.from_signoff(Path(args.signoff), args.bench, name, corner.name)
+                    row = study.from_signoff(Path(args.signoff), library.cell(name).bench, name, corner.name)
                 else:
                     path = study.result_path(Path(args.out), netlist, corner.name, name)
                     if not path.is_file():
@@ -68,9 +72,10 @@ def command_qcrit_tables(args):
                     row = json.loads(path.read_text())["least"]
                 rows.append((name, netlist, row))
         if signed:
-            runs.insert(1, f"extracted rows of {', '.join(sorted(signed))}: bench {args.bench} of "
-                           f"`signoff run signoff/aster.toml`, read from its spec/values.csv and the bench's log")
-        text = study.table(corner.name, rows, spacings, runs)
+            benches = ", ".join(f"{library.cell(name).bench} ({name})" for name in sorted(signed))
+            runs.insert(1, f"extracted rows of {', '.join(sorted(signed))}: benches {benches} of "
+                           f"`signoff run signoff/aster.toml`, read from its spec/values.csv and each bench's log")
+        text = study.table(corner.name, rows, spacings, areas, runs)
         target = Path(args.study) / f"qcrit_{corner.name}.md"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
@@ -165,7 +170,6 @@ def main(argv=None):
     tables.add_argument("--gds", default="build/gds")
     tables.add_argument("--study", default="study")
     tables.add_argument("--signoff", default="build/signoff/aster", help="signoff's run folder")
-    tables.add_argument("--bench", default="qcrit_ref")
     tables.add_argument("--signoff-cells", nargs="*", default=[])
     tables.add_argument("--made-by", default="make study")
     tables.set_defaults(run=command_qcrit_tables)

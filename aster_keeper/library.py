@@ -11,12 +11,21 @@ class Cell:
     state: str              # the main state node, which drives the output stage
     state_inverted: bool    # the state node holds the complement of Q
     moved: tuple = (None,)  # a C-element's inputs that move to disagree while it holds; (None,) for a latch
+    bench: str | None = None  # signoff's critical-charge bench of the cell
 
 
 # cells in build order
 CELLS = {
-    "aster_latch_ref_1": Cell("aster_keeper.layout.aster_latch_ref_1", ("in1", "nq", "lo1"), "nq", True),
+    "aster_latch_ref_1": Cell("aster_keeper.layout.aster_latch_ref_1", ("in1", "nq", "lo1"), "nq", True,
+                              bench="qcrit_ref"),
+    "aster_latch_st_1": Cell("aster_keeper.layout.aster_latch_st_1", ("in1", "nq", "lo1", "st1", "st2"), "nq", True,
+                             bench="qcrit_st"),
+    "aster_latch_cascst_1": Cell("aster_keeper.layout.aster_latch_cascst_1",
+                                 ("in1", "nq", "st1", "st2", "fb1", "fb2"), "nq", True, bench="qcrit_cascst"),
 }
+
+# the cell that the study's ratios are taken against
+REFERENCE = "aster_latch_ref_1"
 
 # the kit's nearest latch, measured beside the library
 KIT_LATCH = "sg13g2_dlhq_1"

@@ -7,16 +7,15 @@ state and the other moved away from it, so that the inputs disagree.
 Node sets on Q and the cell's main state node choose which of the two
 stable states the operating point finds. The transient then starts in
 that state, strikes the node with a double exponential current and reads
-Q and the state node after the pulse. The cell has flipped
-when Q and the state node have both crossed VDD/2 and stay there,
-whatever node was struck, so a stack node that recovers after flipping
-the cell still counts.
+Q and the state node after the pulse. The cell has flipped when Q and
+the state node have both crossed VDD/2 and stay there, whatever node was
+struck, so a stack node that recovers after flipping the cell still
+counts.
 
 Before the strike, Q and the state node must sit within a tenth of the
-supply of the rails that the written state calls for, throughout the
-hold, in every step; otherwise the cell does not hold what was written
-and the search fails, so a cell that follows its input or never stores
-can never read as "no flip".
+supply of the rails that the held state calls for, in every step;
+otherwise the cell does not hold the state and the search fails, so a
+cell that follows its input or never stores can never read as "no flip".
 
 The search scans fixed charges on a logarithmic scale, then bisects on a
 log scale from the lowest flipping scan point downwards until the bracket
@@ -279,7 +278,7 @@ def parse_step(output: str, phase: str, index: int, charge: float, corner, strik
 
 
 def check_held(values: dict, strike: Strike, vdd: float, where: str):
-    """Q and the state node hold the written state, within the band of their rails, until the strike."""
+    """Q and the state node hold the state, within the band of their rails, until the strike."""
     band = HOLD_BAND * vdd
     for label, name, inverted in (("Q", "q", strike.q_inverted), (strike.state_node, "state", strike.state_inverted)):
         rail = vdd * strike.level(inverted)

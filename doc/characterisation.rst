@@ -62,7 +62,8 @@ pin capacitance          charge over swing of the driving source at 18.6 ps,    
                          both edges, each side state; the larger side state
                          is stated (below)
 leakage                  static power from all sources in the six states of      one value per state
-                         D, GATE and Q
+                         D, GATE and Q, each at its own operating point with
+                         node sets on Q and the main state node
 =======================  ======================================================  ==========================
 
 Constraints
@@ -151,6 +152,23 @@ GATE to Q, rise / fall            130.5 / 149.7       150.5 / 160.5     210.2 / 
 setup, D rise / fall              19.0 / -3.4         102.7 / 46.5      31.4 / -2.6         158.9 / 75.8
 hold, D rise / fall               -12.2 / 20.1        -95.4 / -36.7     -21.0 / 27.4        -146.7 / -61.1
 ================================  ==================  ================  ==================  ================
+
+The ST and cascode ST latches at the same points:
+
+================================  ====================  ====================  ====================  ====================
+figure (ps)                       aster_latch_st_1,     aster_latch_cascst_1, aster_latch_st_1,     aster_latch_cascst_1,
+                                  typ_1p20V_25C         typ_1p20V_25C         slow_1p08V_125C       slow_1p08V_125C
+================================  ====================  ====================  ====================  ====================
+D to Q, rise / fall               166.4 / 188.1         166.8 / 189.2         271.6 / 299.1         271.7 / 300.4
+GATE to Q, rise / fall            213.6 / 250.9         222.8 / 256.5         346.9 / 400.0         361.7 / 408.2
+setup, D rise / fall              71.9 / 89.9           61.3 / 37.0           124.1 / 148.2         104.0 / 60.5
+hold, D rise / fall               -56.0 / -52.4         -44.7 / -5.6          -94.8 / -84.2         -73.7 / -8.5
+================================  ====================  ====================  ====================  ====================
+
+The Schmitt trigger doubles D to Q over the reference latch: two devices in
+series drive nq, and its hysteresis moves the switching point of in1 away from
+VDD/2. Its setup grows with it, since setup is held to the same 10% push-out of
+that D to Q delay.
 
 The reference latch passes D straight through its input transmission gate to
 in1, where sg13g2_dlhq_1 first inverts D and writes it through a clocked

@@ -294,3 +294,42 @@ Each was fixed at its cause.
        of the next edge.
      - signoff's ``arcs`` energy items at both corners; the rebuilt Liberty
        (doc/characterisation.rst).
+   * - found here
+     - Leakage was read from a transient 7 ns after D moved. In
+       aster_latch_cascst_1 with 0 stored, GATE low and D high, a stack node
+       that a device charges in its subthreshold region was still settling
+       then: the Liberty said 2351 pW where signoff's operating point gives
+       362.7 pW (typical), and the arcs check failed.
+     - Each leakage state is an operating point of its own deck, with node
+       sets on Q and the cell's main state node for the stored value.
+     - signoff's ``arcs`` leakage items of all three latches at both corners;
+       tests/test_characterise.py, test_missing_or_garbled_leak_line_fails.
+
+The ST and cascode ST latches
+-----------------------------
+
+What building the two Schmitt-trigger latches showed against the plan and the
+paper. Neither is a fault of the plan's checks; both change what a reader of
+the plan should expect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - expectation
+     - what the cells show
+     - run
+   * - The paper finds in1 the weakest node of every Schmitt-trigger latch.
+     - In both SG13G2 cells nq is the weakest node (a negative strike with 0
+       stored); in1's critical charge about doubles over the reference
+       latch's, since it now drives four trigger gates, and the trigger's
+       output node becomes the limit.
+     - ``aster-keeper qcrit`` on both netlists at both corners, 2026-12-19
+       (study/).
+   * - The cascode ST latch costs area over the reference latch (the paper:
+       about 10%).
+     - In the double-height template it is 0.90 times the reference latch's
+       area: its feedback is one stacked chain that shares the in1 column,
+       where the reference needs I2, T2 and a third net across the middle
+       rail. The ST latch is 1.20 times.
+     - ``make study`` size table, 2026-12-19.

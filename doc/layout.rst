@@ -95,5 +95,36 @@ transmission gates; the clk phase reaches the gates in GatPoly under the Metal1
 of clkb, and the clk inverter's drains are joined by a GatPoly strap, so the two
 phases cross without Metal2. Its top half holds the storage inverters and the
 output inverter. in1 and lo1 cross the middle rail in Metal2.
-``signoff run signoff/aster.toml`` finds it clean in DRC, LVS, extraction, LEF,
-originality and abutment with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1.
+
+aster_latch_st_1 is 5.76 um by 7.56 um (43.55 um2, 1.41 times sg13g2_dlhq_1's,
+1.20 times aster_latch_ref_1's). Its bottom half holds the GATE buffer, T2 and
+T1 on a stepped diffusion that shares the in1 column (T1 is half as wide again),
+and the output inverter; its top half holds the Schmitt trigger and I2. T1's
+1.11 um PMOS leaves no room for the reference's clock wiring, so here clkb runs
+in GatPoly under a clk track in Metal1. The trigger's feedback NMOS and PMOS sit
+one column apart, so that the NMOS's strap to VDD and the PMOS's strap to VSS
+each cross the other row over a gate. in1, nq and lo1 cross the middle rail in
+Metal2; lo1 needs one horizontal jog in Metal2 over the top half's NMOS row,
+since no straight column lines its two ends up. It does not fit in 11 sites:
+the bottom half needs 13 columns with two diffusion breaks.
+
+aster_latch_cascst_1 is 4.32 um by 7.56 um (32.66 um2, 1.06 times sg13g2_dlhq_1's,
+0.90 times aster_latch_ref_1's). Its bottom half holds the GATE buffer, the
+clocked feedback inverter with its clock devices next to in1, and T1; its top
+half holds the trigger's feedback pair, the trigger stacks and the output
+inverter. clkb runs in GatPoly under a clk track, as in the ST latch, and the
+feedback inverter's nq gate is cut at that GatPoly wire and contacted on both
+sides. Only in1 and nq cross the middle rail in Metal2. It is smaller than the
+reference latch: its feedback is one stacked chain that shares the in1 column
+with T1, where the reference's feedback is I2 and T2 with a third net, lo1,
+that crosses the middle rail.
+
+Blocks that the generators share stand once in the column placer: a pair of
+NMOS and PMOS chains on the same columns (``chain_pair``), the gate span between
+them (``gate_span``), a drain strap (``drain_strap``) and Via1 on both pads of a
+column (``pads_to_metal2``). The three cells' GDS were compared by XOR before
+and after the shared blocks moved there, and are equal.
+
+``signoff run signoff/aster.toml`` on 2026-12-19 finds all three clean in DRC,
+LVS, extraction, LEF, originality and abutment, with each other and with
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1.

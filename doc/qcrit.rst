@@ -74,12 +74,19 @@ case R4), and tests/test_qcrit.py strikes such a node in
 tests/cases/stack_latch.spice. The storage nodes and the main state node of each
 cell are listed once, in aster_keeper/library.py:
 
-=================  ===============  ================  ==========================
-cell               storage nodes    main state node   state node holds
-=================  ===============  ================  ==========================
-aster_latch_ref_1  in1, nq, lo1     nq                the complement of Q
-sg13g2_dlhq_1      qint, qint_b     qint_b            the complement of Q
-=================  ===============  ================  ==========================
+====================  ============================  ================  ====================
+cell                  storage nodes                 main state node   state node holds
+====================  ============================  ================  ====================
+aster_latch_ref_1     in1, nq, lo1                  nq                the complement of Q
+aster_latch_st_1      in1, nq, lo1, st1, st2        nq                the complement of Q
+aster_latch_cascst_1  in1, nq, st1, st2, fb1, fb2   nq                the complement of Q
+sg13g2_dlhq_1         qint, qint_b                  qint_b            the complement of Q
+====================  ============================  ================  ====================
+
+st1 and st2 are the Schmitt trigger's stack nodes, fb1 and fb2 the stack nodes
+of the cascode ST latch's clocked feedback inverter. Each is a diffusion that
+two stacked devices share, so a strike can reach it; fb1 and fb2 have no
+contact, and the extracted netlist still names them on the devices' lines.
 
 The search
 ----------

@@ -21,10 +21,24 @@ device group                           NMOS W (um)   PMOS W (um)
 =====================================  ============  ============
 GATE buffer, both inverters            0.50          0.74
 input transmission gate T1             0.50          0.74
+T1 of the ST and cascode ST latches    0.75          1.11
 feedback transmission gate T2          0.50          0.74
 storage inverters I1, I2               0.50          0.74
+Schmitt trigger, stack and feedback    0.50          0.74
+clocked feedback inverter, all four    0.50          0.74
 output inverter I3 (_1 drive)          0.74          1.12
 =====================================  ============  ============
+
+The Schmitt trigger that replaces I1 takes I1's sizes for its four stack
+devices. Two devices in series drive half as hard as one, so the trigger is
+slower than I1, as the paper expects of it; widening the stack instead would
+load in1 further and spend the area that the comparison counts. Its two
+feedback devices take the same sizes: they set the trigger's thresholds apart
+by pulling the stack nodes towards the rail that the output holds, and at the
+base width they hold st1 and st2 clear of VDD/2 in both states. The clocked
+feedback inverter of the cascode ST latch replaces I2 and T2, whose four
+devices had the base sizes, with four devices of the same sizes: each of its
+stacks is one I2 device in series with one T2 device.
 
 aster_latch_ref_1
 -----------------
@@ -50,3 +64,69 @@ MP6     pmos    Q, nq, VDD            1.12      I3
 
 The schematic is cells/aster_latch_ref_1.spice; the layout generator reads the
 same sizes from its SIZES table, and LVS holds the two together.
+
+aster_latch_st_1
+----------------
+
+"Design and Performance Evaluation of Radiation Hardened Latches for Nanoscale
+CMOS", Section III.B, Fig. 4: the reference latch with I1 replaced by a
+six-transistor Schmitt trigger. st1 is the PMOS stack node and st2 the NMOS
+stack node (the paper's int1 and int2).
+
+======  ======  ====================  ========  ======================
+device  kind    drain, gate, source   W (um)    role
+======  ======  ====================  ========  ======================
+MN0     nmos    clkb, GATE, VSS       0.50      GATE buffer
+MP0     pmos    clkb, GATE, VDD       0.74      GATE buffer
+MN1     nmos    clk, clkb, VSS        0.50      GATE buffer
+MP1     pmos    clk, clkb, VDD        0.74      GATE buffer
+MN2     nmos    in1, clk, D           0.75      T1
+MP2     pmos    in1, clkb, D          1.11      T1
+MN3     nmos    st2, in1, VSS         0.50      trigger, stack
+MN4     nmos    nq, in1, st2          0.50      trigger, stack
+MP3     pmos    st1, in1, VDD         0.74      trigger, stack
+MP4     pmos    nq, in1, st1          0.74      trigger, stack
+MN5     nmos    st2, nq, VDD          0.50      trigger, feedback
+MP5     pmos    st1, nq, VSS          0.74      trigger, feedback
+MN6     nmos    lo1, nq, VSS          0.50      I2
+MP6     pmos    lo1, nq, VDD          0.74      I2
+MN7     nmos    in1, clkb, lo1        0.50      T2
+MP7     pmos    in1, clk, lo1         0.74      T2
+MN8     nmos    Q, nq, VSS            0.74      I3
+MP8     pmos    Q, nq, VDD            1.12      I3
+======  ======  ====================  ========  ======================
+
+aster_latch_cascst_1
+--------------------
+
+Section III.C, Fig. 5: the ST latch with I2 and T2 replaced by a clocked,
+stacked inverter from nq back to in1, its clock devices next to in1. fb1 is
+the node between its two PMOS devices and fb2 the node between its two NMOS
+devices.
+
+======  ======  ====================  ========  ======================
+device  kind    drain, gate, source   W (um)    role
+======  ======  ====================  ========  ======================
+MN0     nmos    clkb, GATE, VSS       0.50      GATE buffer
+MP0     pmos    clkb, GATE, VDD       0.74      GATE buffer
+MN1     nmos    clk, clkb, VSS        0.50      GATE buffer
+MP1     pmos    clk, clkb, VDD        0.74      GATE buffer
+MN2     nmos    in1, clk, D           0.75      T1
+MP2     pmos    in1, clkb, D          1.11      T1
+MP3     pmos    st1, in1, VDD         0.74      trigger, stack
+MP4     pmos    nq, in1, st1          0.74      trigger, stack
+MN3     nmos    nq, in1, st2          0.50      trigger, stack
+MN4     nmos    st2, in1, VSS         0.50      trigger, stack
+MP5     pmos    VSS, nq, st1          0.74      trigger, feedback
+MN5     nmos    VDD, nq, st2          0.50      trigger, feedback
+MP6     pmos    fb1, nq, VDD          0.74      feedback, data
+MP7     pmos    in1, clk, fb1         0.74      feedback, clock
+MN6     nmos    fb2, nq, VSS          0.50      feedback, data
+MN7     nmos    in1, clkb, fb2        0.50      feedback, clock
+MN8     nmos    Q, nq, VSS            0.74      I3
+MP8     pmos    Q, nq, VDD            1.12      I3
+======  ======  ====================  ========  ======================
+
+The schematics are cells/aster_latch_st_1.spice and
+cells/aster_latch_cascst_1.spice; each generator reads the same sizes from its
+SIZES table, and LVS holds the two together.

@@ -320,3 +320,17 @@ def test_closed_latch_d_energy_against_junction_and_overlap_charge():
           f"wiring {wiring * 1e15:.3f} fF)")
     assert 0.75 * hand <= fall <= 1.33 * hand
     assert -1.33 * hand <= rise <= -0.75 * hand
+
+
+# leakage at the operating point
+
+def test_leak_line_parses():
+    output = "Doing analysis at TEMP = 25\nLEAK 1.2 -2.0e-10 1e-13 0\n"
+    assert characterise.leak_line(output, "D&GATE&Q") == [1.2, -2.0e-10, 1e-13, 0.0]
+
+
+@pytest.mark.parametrize("output", ["", "LEAK 1.2 -2e-10 1e-13\n", "LEAK 1.2 -2e-10 x 0\n",
+                                    "LEAK 1.2 -2e-10 1e-13 0\nLEAK 1.2 -2e-10 1e-13 0\n"])
+def test_missing_or_garbled_leak_line_fails(output):
+    with pytest.raises(characterise.CharacteriseError, match="no LEAK line that parses"):
+        characterise.leak_line(output, "D&GATE&Q")

@@ -58,3 +58,41 @@ def test_garbled_bench_log_fails(tmp_path, change, message):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(study.StudyError, match="lacks"):
         study.from_signoff(tmp_path, BENCH, CELL, CORNER)
+
+
+# ratios against the reference latch
+
+def least(figure, outcome):
+    return {"qcrit_fC": figure, "qcrit_flipped": 0 if outcome == "none" else 1, "node": "in1", "polarity": "-",
+            "state": 1, "outcome": outcome}
+
+
+@pytest.mark.parametrize("row, reference, text", [
+    (least(23.1, "flip"), least(11.55, "flip"), "2.00"),
+    (least(11.55, "flip"), least(23.1, "flip"), "0.50"),
+    (least(200, "none"), least(11.55, "flip"), ">= 17.32"),
+    (least(0.1, "first"), least(11.55, "flip"), "<= 0.01"),
+    (least(23.1, "flip"), least(200, "none"), "<= 0.12"),
+    (least(200, "none"), least(200, "none"), "-"),
+])
+def test_ratio_keeps_the_bound_of_each_outcome(row, reference, text):
+    assert study.ratio_text(row, reference) == text
+
+
+def test_table_without_the_reference_row_fails():
+    rows = [("sg13g2_dlhq_1", "schematic", least(8.74, "flip"))]
+    with pytest.raises(study.StudyError, match="no schematic row of aster_latch_ref_1"):
+        study.table("typ_1p20V_25C", rows, {"sg13g2_dlhq_1": 0.795}, {"sg13g2_dlhq_1": 30.84}, [])
+
+
+def test_table_gives_ratios_on_the_same_netlist():
+    rows = [("aster_latch_ref_1", "schematic", least(11.71, "flip")),
+            ("aster_latch_ref_1", "extracted", least(11.56, "flip")),
+            ("aster_latch_st_1", "schematic", least(23.42, "flip")),
+            ("aster_latch_st_1", "extracted", least(17.34, "flip"))]
+    spacings = {"aster_latch_ref_1": 0.13, "aster_latch_st_1": 0.2}
+    areas = {"aster_latch_ref_1": 36.288, "aster_latch_st_1": 43.5456}
+    text = study.table("typ_1p20V_25C", rows, spacings, areas, ["a run"])
+    print(text)
+    assert "| aster_latch_st_1 | schematic | 23.42 | in1 | - | 1 | 0.200 | 43.55 | 2.00 | 1.20 |" in text
+    assert "| aster_latch_st_1 | extracted | 17.34 | in1 | - | 1 | 0.200 | 43.55 | 1.50 | 1.20 |" in text

@@ -38,11 +38,9 @@ def bottom_half():
     half = HalfRow()
     s = [slot(i) for i in range(11)]
     # clock buffer chain: clkb | GATE | supply | clkb | clk
-    clock_n = half.chain("n", [s[0], s[2], s[4]], [s[1], s[3]], SIZES["clock_n"])
-    clock_p = half.chain("p", [s[0], s[2], s[4]], [s[1], s[3]], SIZES["clock_p"])
+    clock_n, clock_p = half.chain_pair([s[0], s[2], s[4]], [s[1], s[3]], SIZES["clock_n"], SIZES["clock_p"])
     # transmission gates: lo1 | T2 | in1 | T1 | D
-    gate_n = half.chain("n", [s[6], s[8], s[10]], [s[7], s[9]], SIZES["gate_n"])
-    gate_p = half.chain("p", [s[6], s[8], s[10]], [s[7], s[9]], SIZES["gate_p"])
+    gate_n, gate_p = half.chain_pair([s[6], s[8], s[10]], [s[7], s[9]], SIZES["gate_n"], SIZES["gate_p"])
     n_top = tp.NMOS_BOTTOM + SIZES["gate_n"]
     p_bottom = tp.PMOS_TOP - SIZES["gate_p"]
 
@@ -56,7 +54,7 @@ def bottom_half():
     half.pin("GATE", 0.59, 1.155, 1.585, 1.365)
 
     # clkb: drain strap, gate of the clk inverter, T2 NMOS, T1 PMOS
-    half.metal1(clock_n[0][0], clock_n[0][1], clock_p[0][2], clock_p[0][3])
+    half.drain_strap(clock_n[0], clock_p[0])
     half.poly_vertical(s[3], n_top, p_bottom)
     half.poly_contact(s[3], 1.72, pad="h")
     half.metal1_horizontal(1.72, clock_n[0][0], s[9] + 0.08)
@@ -79,9 +77,7 @@ def bottom_half():
 
     # lo1 and in1: both pads to Metal2, the lower one grown to the least Metal1 area
     for index in (6, 8):
-        half.via1(s[index], 0.73)
-        half.metal1(s[index] - 0.105, 0.44, s[index] + 0.105, 0.875)
-        half.via1(s[index], 2.83)
+        half.pads_to_metal2(s[index])
 
     # D: drain strap is the pin
     half.pin("D", 4.215, gate_n[2][1], 4.425, gate_p[2][3])
@@ -91,12 +87,10 @@ def bottom_half():
 def top_half():
     half = HalfRow()
     # output inverter I3: Q | nq | supply
-    out_n = half.chain("n", [0.48, 1.28], [0.88], SIZES["output_n"])
-    out_p = half.chain("p", [0.48, 1.28], [0.88], SIZES["output_p"])
+    out_n, out_p = half.chain_pair([0.48, 1.28], [0.88], SIZES["output_n"], SIZES["output_p"])
     # storage inverters: lo1 | I2 (nq) | supply | I1 (in1) | nq
     s = [slot(i) for i in range(11)]
-    store_n = half.chain("n", [s[6], s[8], s[10]], [s[7], s[9]], SIZES["storage_n"])
-    store_p = half.chain("p", [s[6], s[8], s[10]], [s[7], s[9]], SIZES["storage_p"])
+    store_n, store_p = half.chain_pair([s[6], s[8], s[10]], [s[7], s[9]], SIZES["storage_n"], SIZES["storage_p"])
     n_top = tp.NMOS_BOTTOM + SIZES["storage_n"]
     p_bottom = tp.PMOS_TOP - SIZES["storage_p"]
 
@@ -108,7 +102,7 @@ def top_half():
     half.pin("Q", 0.375, out_n[0][1], 0.585, out_p[0][3])
 
     # nq: I1 drain strap, contact on the I2 gate, GatPoly on to the I3 gate
-    half.metal1(store_n[2][0], store_n[2][1], store_p[2][2], store_p[2][3])
+    half.drain_strap(store_n[2], store_p[2])
     half.poly_vertical(0.88, tp.NMOS_BOTTOM + SIZES["output_n"], tp.PMOS_TOP - SIZES["output_p"])
     half.poly_vertical(s[7], n_top, p_bottom)
     half.poly_horizontal(1.68, 0.88, s[7])
@@ -116,7 +110,7 @@ def top_half():
     half.metal1_horizontal(1.26, s[7] - 0.13, store_n[2][2])
 
     # lo1: I2 drain strap, Metal2 from below
-    half.metal1(store_n[0][0], store_n[0][1], store_p[0][2], store_p[0][3])
+    half.drain_strap(store_n[0], store_p[0])
     half.via1(s[6], 2.10)
 
     # in1: Metal2 from below onto the I1 gate

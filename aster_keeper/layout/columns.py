@@ -20,6 +20,9 @@ from aster_keeper.technology import LAYERS, rules
 from aster_keeper.layout import template as tp
 
 DBU = 0.001
+# Via1 heights on the terminal pads of a column, in half-row coordinates
+NMOS_VIA_Y = 0.73
+PMOS_VIA_Y = 2.83
 
 
 def _nm(value: float) -> int:
@@ -77,6 +80,15 @@ class HalfRow:
         if kind == "p":
             return tp.PMOS_TOP - width, tp.PMOS_TOP
         raise tp.TemplateError(f"device kind {kind!r} is neither 'n' nor 'p'")
+
+    def gate_span(self, n_width, p_width):
+        """y range between an NMOS and a PMOS of these widths, where their common gate runs."""
+        return self.device_rows("n", n_width)[1], self.device_rows("p", p_width)[0]
+
+    def chain_pair(self, terminals, gates, n_width, p_width, bare=()):
+        """An NMOS chain and a PMOS chain on the same columns; returns both lists of pads."""
+        return (self.chain("n", terminals, gates, n_width, bare),
+                self.chain("p", terminals, gates, p_width, bare))
 
     def chain(self, kind, terminals, gates, width, bare=()):
         """A diffusion chain: terminal x positions with a gate x between each pair.
@@ -147,6 +159,20 @@ class HalfRow:
             self.metal1(x - side1, y - end1, x + side1, y + end1)
             self.metal2(x - side2, y - end2, x + side2, y + end2)
 
+    def drain_strap(self, n_pad, p_pad):
+        """Metal1 from an NMOS terminal pad up to the PMOS terminal pad above it."""
+        self.metal1(n_pad[0], n_pad[1], p_pad[2], p_pad[3])
+
+    def nmos_pad_via(self, x):
+        """Via1 on an NMOS terminal pad, the pad grown to the least Metal1 area."""
+        self.via1(x, NMOS_VIA_Y)
+        self.metal1(x - 0.105, 0.44, x + 0.105, 0.875)
+
+    def pads_to_metal2(self, x):
+        """Via1 on both terminal pads of a column, for a net that Metal2 joins."""
+        self.nmos_pad_via(x)
+        self.via1(x, PMOS_VIA_Y)
+
     def rail_strap(self, pad):
         """Metal1 from a terminal pad to the rail of its half (VSS below the middle, VDD above)."""
         x0, y0, x1, y1 = pad
@@ -159,6 +185,11 @@ class HalfRow:
         """A signal pin: Metal1 drawing, pin shape and label."""
         self.metal1(x0, y0, x1, y1)
         self.pins.append((name, (x0, y0, x1, y1)))
+
+
+def cell_y(y):
+    """Cell y of a top-half y."""
+    return round(tp.HEIGHT - y, 3)
 
 
 def _mirror(box):
