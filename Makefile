@@ -5,6 +5,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := aster_latch_ref_1 aster_latch_st_1 aster_latch_cascst_1
 KIT_LATCH := sg13g2_dlhq_1
+# cells whose sensitive pairs the two-node study strikes
+PAIR_CELLS := $(KIT_LATCH) aster_latch_dice_1
 # cells whose extracted critical charge is read from signoff's run instead of run again
 STUDY_SIGNOFF_CELLS ?=
 MADE_BY ?= make study
@@ -62,12 +64,16 @@ report: setup
 extract: gds
 	signoff extract signoff/aster.toml $(CELLS) $(KIT_LATCH)
 
-# the main job: size, critical charge on both netlists at both corners, tables in study/
+# the main job: size, critical charge on both netlists at both corners, the fault copies,
+# the two-node strikes on the sensitive pairs, tables in study/
 study: cells extract
 	$(PY) -m aster_keeper size $(CELLS) --gds build/gds
 	$(PY) -m aster_keeper qcrit $(KIT_LATCH) $(CELLS) --netlist schematic --corner all
 	$(PY) -m aster_keeper qcrit $(KIT_LATCH) $(filter-out $(STUDY_SIGNOFF_CELLS),$(CELLS)) --netlist extracted --corner all
+	$(PY) -m aster_keeper qcrit-fault --corner all
+	$(PY) -m aster_keeper pairs $(PAIR_CELLS)
 	$(PY) -m aster_keeper qcrit-tables --gds build/gds --made-by "$(MADE_BY)" --signoff-cells $(STUDY_SIGNOFF_CELLS)
+	$(PY) -m aster_keeper pair-tables $(PAIR_CELLS) --gds build/gds --made-by "$(MADE_BY)"
 
 test: setup extract
 	$(PY) -m pytest -v

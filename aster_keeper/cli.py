@@ -41,6 +41,13 @@ def command_qcrit(args):
                 study.measure(name, netlist, corner, Path(args.out), args.workers)
 
 
+def command_qcrit_fault(args):
+    from aster_keeper import spec, study
+    corners = [c.name for c in spec.corners()] if args.corner == "all" else [args.corner]
+    for cell, fault in study.FAULT_COPIES:
+        study.measure_fault(cell, fault, corners, Path(args.out), args.workers)
+
+
 def command_qcrit_signoff(args):
     from aster_keeper import study
     study.signoff_bench(args.cell)
@@ -60,7 +67,11 @@ def command_qcrit_tables(args):
                           f"`aster-keeper qcrit` ({args.made_by})",
                           f"node spacing: `aster-keeper spacing` on the GDS of `make gds`; area: the cells' "
                           f"prBoundary in the same GDS and in the kit's"]
-        for name in cells:
+        labels = [(name, name) for name in cells]
+        for cell, fault in study.FAULT_COPIES:
+            if cell in library.CELLS:
+                labels.insert(labels.index((cell, cell)) + 1, (study.fault_label(cell, fault), cell))
+        for name, cell in labels:
             for netlist in study.NETLISTS:
                 if netlist == "extracted" and name in signed:
                     row = study.from_signoff(Path(args.signoff), library.cell(name).bench, name, corner.name)
@@ -71,6 +82,13 @@ def command_qcrit_tables(args):
                                                 f"--netlist {netlist} --corner {corner.name}`")
                     row = json.loads(path.read_text())["least"]
                 rows.append((name, netlist, row))
+                spacings.setdefault(name, spacings[cell])
+                areas.setdefault(name, areas[cell])
+        for cell, fault in study.FAULT_COPIES:
+            if cell in library.CELLS:
+                runs.append(f"rows of {study.fault_label(cell, fault)}: `aster-keeper qcrit-fault` ({args.made_by}), "
+                            f"on copies of {cell}'s schematic and generator with tests/faults/{fault}.patch applied, "
+                            f"drawn and extracted by `signoff extract` in build/fault/{fault}")
         if signed:
             benches = ", ".join(f"{library.cell(name).bench} ({name})" for name in sorted(signed))
             runs.insert(1, f"extracted rows of {', '.join(sorted(signed))}: benches {benches} of "
@@ -80,6 +98,35 @@ def command_qcrit_tables(args):
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
         print(text, flush=True)
+
+
+def command_pairs(args):
+    from aster_keeper import study
+    for name in args.cells:
+        study.measure_pairs(name, Path(args.out), args.workers)
+
+
+def command_pair_tables(args):
+    import json
+    from aster_keeper import spacing, study
+    entries = []
+    for name in args.cells:
+        path = Path(args.out) / "pairs" / study.PAIR_CORNER / f"{name}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"there is no result {path}; run `aster-keeper pairs {name}`")
+        gds, schematic = spacing.cell_paths(Path(args.gds), name)
+        for row in json.loads(path.read_text())["rows"]:
+            polarities = [1 if p == "+" else -1 for p in row["polarities"]]
+            distance = spacing.collecting_spacing(gds, schematic, name, (row["nodes"][0], polarities[0]),
+                                                  (row["nodes"][1], polarities[1])).distance
+            entries.append((name, row, distance))
+    text = study.pair_table(study.PAIR_CORNER, entries, [
+        f"two-node searches: `aster-keeper pairs` on the extracted netlists ({args.made_by})",
+        "spacing: `aster-keeper pair-tables`, the collecting drains in the GDS of `make gds` and the kit's"])
+    target = Path(args.study) / f"two_node_{study.PAIR_CORNER}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(text, flush=True)
 
 
 def command_lib(args):
@@ -162,6 +209,11 @@ def main(argv=None):
     qcrit_parser.add_argument("--out", default="build/qcrit")
     qcrit_parser.add_argument("--workers", type=int, default=None)
     qcrit_parser.set_defaults(run=command_qcrit)
+    fault_parser = sub.add_parser("qcrit-fault", help="critical-charge searches of the study's fault copies")
+    fault_parser.add_argument("--corner", default="all")
+    fault_parser.add_argument("--out", default="build/qcrit")
+    fault_parser.add_argument("--workers", type=int, default=None)
+    fault_parser.set_defaults(run=command_qcrit_fault)
     signoff_parser = sub.add_parser("qcrit-signoff", help="signoff's bench: least critical charge on its netlist")
     signoff_parser.add_argument("cell")
     signoff_parser.set_defaults(run=command_qcrit_signoff)
@@ -173,6 +225,18 @@ def main(argv=None):
     tables.add_argument("--signoff-cells", nargs="*", default=[])
     tables.add_argument("--made-by", default="make study")
     tables.set_defaults(run=command_qcrit_tables)
+    pairs_parser = sub.add_parser("pairs", help="two-node strikes on each sensitive pair of cells")
+    pairs_parser.add_argument("cells", nargs="+")
+    pairs_parser.add_argument("--out", default="build/qcrit")
+    pairs_parser.add_argument("--workers", type=int, default=None)
+    pairs_parser.set_defaults(run=command_pairs)
+    pair_tables = sub.add_parser("pair-tables", help="write the study's two-node table")
+    pair_tables.add_argument("cells", nargs="+")
+    pair_tables.add_argument("--out", default="build/qcrit")
+    pair_tables.add_argument("--gds", default="build/gds")
+    pair_tables.add_argument("--study", default="study")
+    pair_tables.add_argument("--made-by", default="make study")
+    pair_tables.set_defaults(run=command_pair_tables)
     lib_parser = sub.add_parser("lib", help="characterise cells and write one Liberty library per corner")
     lib_parser.add_argument("cells", nargs="+")
     lib_parser.add_argument("--corner", default="all")

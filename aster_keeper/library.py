@@ -12,6 +12,8 @@ class Cell:
     state_inverted: bool    # the state node holds the complement of Q
     moved: tuple = (None,)  # a C-element's inputs that move to disagree while it holds; (None,) for a latch
     bench: str | None = None  # signoff's critical-charge bench of the cell
+    pairs: tuple = ()       # sensitive pairs: two storage nodes that, struck together, flip the cell
+    complement: tuple = ()  # storage nodes of the pairs that hold the complement of Q
 
 
 # cells in build order
@@ -22,6 +24,8 @@ CELLS = {
                              bench="qcrit_st"),
     "aster_latch_cascst_1": Cell("aster_keeper.layout.aster_latch_cascst_1",
                                  ("in1", "nq", "st1", "st2", "fb1", "fb2"), "nq", True, bench="qcrit_cascst"),
+    "aster_latch_dice_1": Cell("aster_keeper.layout.aster_latch_dice_1", ("x1", "x2", "x3", "x4"), "x2", True,
+                               bench="qcrit_dice", pairs=(("x1", "x3"), ("x2", "x4")), complement=("x2", "x4")),
 }
 
 # the cell that the study's ratios are taken against
@@ -30,7 +34,7 @@ REFERENCE = "aster_latch_ref_1"
 # the kit's nearest latch, measured beside the library
 KIT_LATCH = "sg13g2_dlhq_1"
 KIT_CELLS = {
-    KIT_LATCH: Cell(None, ("qint", "qint_b"), "qint_b", True),
+    KIT_LATCH: Cell(None, ("qint", "qint_b"), "qint_b", True, pairs=(("qint", "qint_b"),), complement=("qint_b",)),
 }
 
 

@@ -45,6 +45,8 @@ HOLD_BAND = 0.10
 STEP_KEYS = ("phase", "index", "q", "delivered", "q_before", "q_early", "q_late",
              "state_before", "state_early", "state_late", "node_before", "node_max", "node_min", "node_late",
              "q_low", "q_high", "state_low", "state_high")
+# a two-node strike's second node
+PARTNER_KEYS = ("partner_delivered", "partner_before", "partner_max", "partner_min", "partner_late")
 
 
 class BenchError(RuntimeError):
@@ -62,14 +64,21 @@ class Strike:
     state_inverted: bool   # the state node holds the complement of the state
     q_inverted: bool = False   # Q holds the complement of the state
     moved: str | None = None   # a C-element's input that moves to disagree; None for a latch
+    partner: str | None = None  # a second node struck at once with an equal charge
+    partner_polarity: int = 0
 
     def level(self, inverted: bool) -> int:
         """The logic level of a node that holds the state, or its complement."""
         return self.state ^ int(inverted)
 
+    def nodes(self):
+        """(node, polarity) of each struck node."""
+        return [(self.node, self.polarity)] + ([(self.partner, self.partner_polarity)] if self.partner else [])
+
     def describe(self) -> str:
         moved = f", {self.moved} moved" if self.moved else ""
-        return f"{self.cell} node {self.node} polarity {self.polarity:+d} state {self.state}{moved}"
+        partner = f" and node {self.partner} polarity {self.partner_polarity:+d}" if self.partner else ""
+        return f"{self.cell} node {self.node} polarity {self.polarity:+d}{partner} state {self.state}{moved}"
 
 
 @dataclass
@@ -143,7 +152,7 @@ def _joined_lines(text):
 def check_nodes(netlist: Path, strike: Strike):
     """ngspice makes a new node for any name that only a source uses, so each node must be on a device line."""
     nodes = device_nodes(netlist, strike.cell)
-    for name in (strike.node, strike.state_node):
+    for name in [node for node, _ in strike.nodes()] + [strike.state_node]:
         if name.lower() not in nodes:
             raise BenchError(f"node {name} is on no transistor of {strike.cell} in {netlist}")
 
@@ -173,7 +182,7 @@ def deck(netlist: Path, strike: Strike, corner, pulse, header_file=None) -> str:
         f"Xcell {' '.join(nets[p.upper()] for p in ports)} {strike.cell}\n"
         f"Cload q 0 {pulse.load_f:g}\n"
         f".nodeset v(q)={q_level:g} v(xcell.{strike.state_node})={state_level:g}\n"
-        f"{strike_source(f'xcell.{strike.node}', strike.polarity, pulse, pulse.low_c)}"
+        f"{''.join(strike_source(f'xcell.{node}', polarity, pulse, pulse.low_c, SOURCES[k]) for k, (node, polarity) in enumerate(strike.nodes()))}"
         f".end\n"
     )
 
@@ -214,10 +223,14 @@ def strike_values(charge, polarity: int, pulse) -> str:
     return f"0 {peak:.9e} {STRIKE:g} {pulse.rise_s:g} {STRIKE:g} {pulse.fall_s:g}"
 
 
-def strike_source(node: str, polarity: int, pulse, charge) -> str:
+# names of the strike and sense sources of the first and second struck node
+SOURCES = ("", "2")
+
+
+def strike_source(node: str, polarity: int, pulse, charge, suffix="") -> str:
     """The double-exponential strike and its zero-volt sense source; alter sets the charge."""
-    return (f"Istrike 0 strike EXP({strike_values(charge, polarity, pulse)})\n"
-            f"Vsense strike {node} 0\n")
+    return (f"Istrike{suffix} 0 strike{suffix} EXP({strike_values(charge, polarity, pulse)})\n"
+            f"Vsense{suffix} strike{suffix} {node} 0\n")
 
 
 def step_command(charge, phase, index, strike: Strike, pulse) -> str:
@@ -241,9 +254,22 @@ def step_command(charge, phase, index, strike: Strike, pulse) -> str:
         f"meas tran state_low min {state} from=0 to={STRIKE:g}",
         f"meas tran state_high max {state} from=0 to={STRIKE:g}",
     ]
-    status = " ".join(f"{key}=$&{key}" for key in STEP_KEYS[3:])
+    keys = STEP_KEYS[3:]
+    alters = [f"alter @istrike[exp] = [ {strike_values(charge, strike.polarity, pulse)} ]"]
+    if strike.partner:
+        partner = f"v(xcell.{strike.partner})"
+        measures += [
+            f"meas tran partner_delivered integ i(vsense2) from={STRIKE - BEFORE:g} to={STRIKE + 1e-9:g}",
+            f"meas tran partner_before find {partner} at={STRIKE - BEFORE:g}",
+            f"meas tran partner_max max {partner} from={STRIKE:g} to={read:g}",
+            f"meas tran partner_min min {partner} from={STRIKE:g} to={read:g}",
+            f"meas tran partner_late find {partner} at={read:g}",
+        ]
+        keys += PARTNER_KEYS
+        alters.append(f"alter @istrike2[exp] = [ {strike_values(charge, strike.partner_polarity, pulse)} ]")
+    status = " ".join(f"{key}=$&{key}" for key in keys)
     return "\n".join([
-        f"alter @istrike[exp] = [ {strike_values(charge, strike.polarity, pulse)} ]",
+        *alters,
         f"tran {pulse.step_s:g} {read + BEFORE:g} 0 {pulse.step_s:g}",
         *measures,
         f"echo STEP phase={phase} index={index} q={charge:.9e} {status}",
@@ -260,19 +286,21 @@ def parse_step(output: str, phase: str, index: int, charge: float, corner, strik
     for word in lines[0].split()[1:]:
         key, _, value = word.partition("=")
         values[key] = value
-    if tuple(values) != STEP_KEYS:
+    keys = STEP_KEYS + (PARTNER_KEYS if strike.partner else ())
+    if tuple(values) != keys:
         raise BenchError(f"status line does not parse: {lines[0]}")
     try:
-        number = {key: float(values[key]) for key in STEP_KEYS[2:]}
+        number = {key: float(values[key]) for key in keys[2:]}
         index_printed = int(values["index"])
     except ValueError as error:
         raise BenchError(f"status line does not parse: {lines[0]}") from error
     if values["phase"] != phase or index_printed != index or not math.isclose(number["q"], charge, rel_tol=1e-6):
         raise BenchError(f"status line is not the step asked for: {lines[0]}")
-    delivered = number["delivered"] * strike.polarity
-    if abs(delivered - charge) > pulse.charge_tolerance * charge:
-        raise BenchError(f"delivered {delivered:.4e} C where {charge:.4e} C was asked ({phase} {index}); "
-                         f"the charge is off by more than {pulse.charge_tolerance:.0%}")
+    for key, (node, polarity) in zip(("delivered", "partner_delivered"), strike.nodes()):
+        delivered = number[key] * polarity
+        if abs(delivered - charge) > pulse.charge_tolerance * charge:
+            raise BenchError(f"delivered {delivered:.4e} C to {node} where {charge:.4e} C was asked ({phase} {index}); "
+                             f"the charge is off by more than {pulse.charge_tolerance:.0%}")
     check_held(number, strike, corner.vdd, f"{phase} {index}")
     return Step(phase, index, charge, decide_flip(number, corner.vdd), number)
 
@@ -347,12 +375,12 @@ def check_trace(result: SearchResult, pulse):
     def replay(charge, phase, index):
         matching = [s for s in result.steps if s.phase == phase and s.index == index]
         if len(matching) != 1 or not math.isclose(matching[0].charge, charge, rel_tol=1e-6):
-            raise BenchError(f"the trace of {result.strike} lacks the {phase} step {index} at {charge:.4e} C")
+            raise BenchError(f"the trace of {result.strike.describe()} lacks the {phase} step {index} at {charge:.4e} C")
         return matching[0]
 
     again = search(replay, pulse, result.strike)
     if (again.outcome, again.low, again.high, len(again.steps)) != (result.outcome, result.low, result.high, len(result.steps)):
-        raise BenchError(f"the trace of {result.strike} does not give its result")
+        raise BenchError(f"the trace of {result.strike.describe()} does not give its result")
 
 
 def confirm(simulate, result: SearchResult, corner):
@@ -360,21 +388,25 @@ def confirm(simulate, result: SearchResult, corner):
     if result.outcome == "flip":
         low, high = simulate(result.low, "confirm", 0), simulate(result.high, "confirm", 1)
         if low.flipped or not high.flipped:
-            raise BenchError(f"the bracket of {result.strike} does not hold in a fresh run: "
+            raise BenchError(f"the bracket of {result.strike.describe()} does not hold in a fresh run: "
                              f"{result.low:.4e} C {'flips' if low.flipped else 'holds'}, "
                              f"{result.high:.4e} C {'flips' if high.flipped else 'holds'}")
         return [low, high]
     if result.outcome == "first":
         first = simulate(result.high, "confirm", 0)
         if not first.flipped:
-            raise BenchError(f"{result.strike} does not flip at {result.high:.4e} C in a fresh run")
+            raise BenchError(f"{result.strike.describe()} does not flip at {result.high:.4e} C in a fresh run")
         return [first]
     top = simulate(result.high, "confirm", 0)
-    pulled = (top.values["node_max"] - top.values["node_before"] if result.strike.polarity > 0
-              else top.values["node_before"] - top.values["node_min"])
-    if top.flipped or pulled <= corner.vdd / 2:
-        raise BenchError(f"the strike of {result.high:.4e} C on {result.strike.node} moved it only {pulled:.3f} V; "
-                         "the pulse did not reach the node")
+    if top.flipped:
+        raise BenchError(f"{result.strike.describe()} flips at {result.high:.4e} C in a fresh run")
+    for prefix, (node, polarity) in zip(("node", "partner"), result.strike.nodes()):
+        values = top.values
+        pulled = (values[f"{prefix}_max"] - values[f"{prefix}_before"] if polarity > 0
+                  else values[f"{prefix}_before"] - values[f"{prefix}_min"])
+        if pulled <= corner.vdd / 2:
+            raise BenchError(f"the strike of {result.high:.4e} C on {node} moved it only {pulled:.3f} V; "
+                             "the pulse did not reach the node")
     return [top]
 
 
@@ -416,16 +448,40 @@ def strikes(cell: str, record):
             for node in record.storage for polarity in (1, -1) for state in (0, 1) for moved in record.moved]
 
 
+def away(level: int) -> int:
+    """The polarity that pushes a node away from the level it holds: out of a 1, into a 0."""
+    return -1 if level else 1
+
+
+def pair_strikes(cell: str, record):
+    """Both nodes of each sensitive pair struck at once, in each held state.
+
+    Each node gets the polarity that pushes it away from its held value;
+    a node that holds the complement of Q is listed in record.complement.
+    """
+    found = []
+    for first, second in record.pairs:
+        for state in (0, 1):
+            levels = [state ^ (node in record.complement) for node in (first, second)]
+            found.append(Strike(cell, first, away(levels[0]), state, record.state, record.state_inverted,
+                                partner=second, partner_polarity=away(levels[1])))
+    return found
+
+
 def run_folder(strike: Strike) -> str:
     sign = "pos" if strike.polarity > 0 else "neg"
-    return f"{strike.node}_{sign}_{strike.state}" + (f"_{strike.moved}" if strike.moved else "")
+    name = f"{strike.node}_{sign}_{strike.state}" + (f"_{strike.moved}" if strike.moved else "")
+    if strike.partner:
+        name += f"_{strike.partner}_{'pos' if strike.partner_polarity > 0 else 'neg'}"
+    return name
 
 
-def run_cell(netlist: Path, cell: str, record, corner, pulse, folder: Path, header_file=None, workers=None):
-    """All searches of a cell, on a pool of workers; any failure fails the whole."""
+def run_cell(netlist: Path, cell: str, record, corner, pulse, folder: Path, header_file=None, workers=None,
+             jobs=None):
+    """All searches of a cell (or the strikes given), on a pool of workers; any failure fails the whole."""
     import os
     from concurrent.futures import ThreadPoolExecutor
-    jobs = strikes(cell, record)
+    jobs = jobs or strikes(cell, record)
     workers = workers or len(os.sched_getaffinity(0))
 
     def one(strike):

@@ -172,12 +172,6 @@ class _Extraction:
             raise SpacingError("layout does not match schematic:\n" + _mismatches(self.lvs.xref()))
         return self.lvs.xref()
 
-    def diffusion_of(self, net):
-        """Drain diffusion of a layout net, as a merged Region."""
-        region = self.lvs.shapes_of_net(net, self.n_diffusion, True)
-        region += self.lvs.shapes_of_net(net, self.p_diffusion, True)
-        return region.merged()
-
 
 def _mismatches(xref):
     """Lines naming what the comparer could not pair."""
@@ -233,15 +227,8 @@ def least_distance(first: db.Region, second: db.Region) -> float:
 
 
 # the figure
-def storage_spacing(gds, schematic, cell, nodes) -> Spacing:
-    """Least drain-diffusion distance between two different storage nodes of a cell.
-
-    gds and schematic are file paths, cell the cell and subcircuit name,
-    nodes the storage node names of the schematic (two or more).
-    """
-    nodes = tuple(nodes)
-    if len(set(n.lower() for n in nodes)) < 2:
-        raise SpacingError(f"{cell}: need two or more different storage nodes, got {', '.join(nodes) or 'none'}")
+def _node_diffusions(gds, schematic, cell, nodes):
+    """The extraction and, for each storage node, its (NMOS, PMOS) drain diffusion regions."""
     reference = read_schematic(schematic, cell)
     extraction = _Extraction(gds, cell)
     xref = extraction.compare(reference)
@@ -257,10 +244,25 @@ def storage_spacing(gds, schematic, cell, nodes) -> Spacing:
         layout_net = xref.other_net_for(net)
         if layout_net is None:
             raise SpacingError(f"{cell}: storage node {node} has no layout net in the cross reference")
-        region = extraction.diffusion_of(layout_net)
-        if region.is_empty():
+        n_region = extraction.lvs.shapes_of_net(layout_net, extraction.n_diffusion, True).merged()
+        p_region = extraction.lvs.shapes_of_net(layout_net, extraction.p_diffusion, True).merged()
+        if n_region.is_empty() and p_region.is_empty():
             raise SpacingError(f"{cell}: storage node {node} has no drain diffusion in the layout")
-        diffusion[node] = region
+        diffusion[node] = (n_region, p_region)
+    return extraction, diffusion
+
+
+def storage_spacing(gds, schematic, cell, nodes) -> Spacing:
+    """Least drain-diffusion distance between two different storage nodes of a cell.
+
+    gds and schematic are file paths, cell the cell and subcircuit name,
+    nodes the storage node names of the schematic (two or more).
+    """
+    nodes = tuple(nodes)
+    if len(set(n.lower() for n in nodes)) < 2:
+        raise SpacingError(f"{cell}: need two or more different storage nodes, got {', '.join(nodes) or 'none'}")
+    extraction, found = _node_diffusions(gds, schematic, cell, nodes)
+    diffusion = {node: (n_region + p_region).merged() for node, (n_region, p_region) in found.items()}
 
     # least over pairs
     best = None
@@ -273,6 +275,28 @@ def storage_spacing(gds, schematic, cell, nodes) -> Spacing:
     return Spacing(cell, distance, best[1])
 
 
+def collecting_spacing(gds, schematic, cell, first, second) -> Spacing:
+    """Distance between the drains that collect a two-node strike's charges.
+
+    first and second are (node, polarity): a negative strike draws charge
+    out of a node, as an NMOS drain collects electrons; a positive one
+    drives charge in, as a PMOS drain collects holes.
+    """
+    (node_a, polarity_a), (node_b, polarity_b) = first, second
+    if node_a.lower() == node_b.lower():
+        raise SpacingError(f"{cell}: a pair needs two different nodes, got {node_a} twice")
+    extraction, found = _node_diffusions(gds, schematic, cell, (node_a, node_b))
+    regions = []
+    for node, polarity in ((node_a, polarity_a), (node_b, polarity_b)):
+        region = found[node][0 if polarity < 0 else 1]
+        if region.is_empty():
+            raise SpacingError(f"{cell}: node {node} has no {'NMOS' if polarity < 0 else 'PMOS'} drain to collect "
+                               f"a {'negative' if polarity < 0 else 'positive'} strike")
+        regions.append(region)
+    distance = round(least_distance(*regions) * extraction.layout.dbu, 6)
+    return Spacing(cell, distance, (node_a, node_b))
+
+
 # kit latch and command line
 def kit_paths():
     """(GDS, CDL) of the kit's standard cells."""
@@ -283,6 +307,14 @@ def kit_paths():
 def kit_spacing() -> Spacing:
     gds, cdl = kit_paths()
     return storage_spacing(gds, cdl, KIT_LATCH, library_cell(KIT_LATCH).storage)
+
+
+def cell_paths(gds_folder, name, cells_folder=None):
+    """(GDS, schematic) of a library cell; the kit latch's from the kit."""
+    if name == KIT_LATCH:
+        return kit_paths()
+    folder = Path(cells_folder) if cells_folder else Path(__file__).resolve().parent.parent / "cells"
+    return Path(gds_folder) / f"{name}.gds", folder / f"{name}.spice"
 
 
 def cell_spacing(gds_folder, name, cells_folder=None) -> Spacing:

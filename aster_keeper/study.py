@@ -39,25 +39,48 @@ def result_path(out: Path, netlist: str, corner: str, cell: str) -> Path:
     return Path(out) / netlist / corner / f"{cell}.json"
 
 
-def measure(cell: str, netlist: str, corner_name: str, out: Path, workers=None, header_file=None, path=None):
-    """All searches of a cell at a corner; saves and returns the rows and the least."""
+def measure(cell: str, netlist: str, corner_name: str, out: Path, workers=None, header_file=None, path=None,
+            label=None):
+    """All searches of a cell at a corner; saves and returns the rows and the least.
+
+    A fault copy gives its netlist as path and its row name as label.
+    """
+    label = label or cell
     record = library.cell(cell)
     corner = specification.corner(corner_name)
     pulse = specification.pulse()
     path = Path(path) if path else netlist_path(cell, netlist)
-    folder = Path("build") / "sim" / "qcrit" / netlist / corner_name / cell
-    print(f"qcrit: {cell} on its {netlist} netlist at {corner_name}", flush=True)
+    folder = Path("build") / "sim" / "qcrit" / netlist / corner_name / label
+    print(f"qcrit: {label} on its {netlist} netlist at {corner_name}", flush=True)
     results = qcrit.run_cell(path, cell, record, corner, pulse, folder, header_file, workers)
     worst = qcrit.least(results)
     saved = {"cell": cell, "netlist": netlist, "corner": corner_name, "storage": list(record.storage),
              "rows": [qcrit.describe(r) for r in results], "least": qcrit.describe(worst),
              "simulations": sum(len(r.steps) for r in results)}
-    target = result_path(out, netlist, corner_name, cell)
+    target = result_path(out, netlist, corner_name, label)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(saved, indent=1) + "\n")
-    print(f"qcrit: {cell} {netlist} {corner_name}: least {qcrit.format_charge(worst)} at "
+    print(f"qcrit: {label} {netlist} {corner_name}: least {qcrit.format_charge(worst)} at "
           f"{worst.strike.node}, polarity {qcrit.describe(worst)['polarity']}, state {worst.strike.state}", flush=True)
     return saved
+
+
+# fault copies that the study measures beside the intact cells: (cell, fault name)
+FAULT_COPIES = [("aster_latch_dice_1", "dice_cut")]
+
+
+def fault_label(cell: str, fault: str) -> str:
+    return f"{cell}, fault copy {fault}"
+
+
+def measure_fault(cell: str, fault: str, corner_names, out: Path, workers=None):
+    """Both netlists of a cell's fault copy at the corners given, from tests/faults/FAULT.patch."""
+    from aster_keeper import faults
+    schematic, extracted = faults.build(Path("tests") / "faults" / f"{fault}.patch", cell,
+                                        Path("build") / "fault" / fault)
+    for netlist, path in (("schematic", schematic), ("extracted", extracted)):
+        for corner_name in corner_names:
+            measure(cell, netlist, corner_name, out, workers, path=path, label=fault_label(cell, fault))
 
 
 def signoff_bench(cell: str):
@@ -174,5 +197,59 @@ def table(corner: str, rows, spacings, areas, runs, reference=library.REFERENCE)
         lines.append(f"| {cell} | {netlist} | {charge_text(row)} | {row['node']} | {row['polarity']} | "
                      f"{row['state']} | {spacings[cell]:.3f} | {areas[cell]:.2f} | "
                      f"{ratio_text(row, least[(reference, netlist)])} | {areas[cell] / areas[reference]:.2f} |")
+    lines += ["", "Runs:", ""] + [f"- {run}" for run in runs] + [""]
+    return "\n".join(lines)
+
+
+# two-node strikes on the sensitive pairs
+
+PAIR_CORNER = "typ_1p20V_25C"
+
+
+def measure_pairs(cell: str, out: Path, workers=None, path=None, corner_name=PAIR_CORNER):
+    """Two-node searches on each sensitive pair of a cell, on its extracted netlist; saves and returns the rows."""
+    record = library.cell(cell)
+    if not record.pairs:
+        raise StudyError(f"{cell} names no sensitive pair")
+    corner = specification.corner(corner_name)
+    path = Path(path) if path else netlist_path(cell, "extracted")
+    folder = Path("build") / "sim" / "pairs" / corner_name / cell
+    print(f"pairs: {cell} on its extracted netlist at {corner_name}", flush=True)
+    jobs = qcrit.pair_strikes(cell, record)
+    results = qcrit.run_cell(path, cell, record, corner, specification.pulse(), folder, workers=workers, jobs=jobs)
+    rows = [pair_row(result) for result in results]
+    target = Path(out) / "pairs" / corner_name / f"{cell}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps({"cell": cell, "corner": corner_name, "rows": rows,
+                                  "simulations": sum(len(r.steps) for r in results)}, indent=1) + "\n")
+    for row in rows:
+        print(f"pairs: {cell} {row['nodes'][0]}{row['polarities'][0]} {row['nodes'][1]}{row['polarities'][1]} "
+              f"state {row['state']}: {charge_text(row)} fC per node", flush=True)
+    return rows
+
+
+def pair_row(result) -> dict:
+    strike = result.strike
+    row = qcrit.describe(result)
+    row |= {"nodes": [strike.node, strike.partner],
+            "polarities": ["+" if p > 0 else "-" for p in (strike.polarity, strike.partner_polarity)]}
+    return row
+
+
+def pair_table(corner: str, entries, runs) -> str:
+    """entries: (cell, pair row, spacing between the collecting drains in um)."""
+    lines = ["<!-- Generated by `make study` (aster_keeper.study); do not edit. -->",
+             f"# Two-node strikes at {corner}", "",
+             "Both nodes of a pair are struck at once with equal charges, each with the polarity that pushes it "
+             "away from its held value. The figure is the least charge per node that flips the cell; the spacing "
+             "is between the drains that collect the two charges (NMOS for a negative strike, PMOS for a positive "
+             "one).", "",
+             "| cell | pair | state | polarities | least Qcrit per node (fC) | collecting drains | spacing (um) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, row, spacing in entries:
+        drains = ", ".join("NMOS" if p == "-" else "PMOS" for p in row["polarities"])
+        lines.append(f"| {cell} | {row['nodes'][0]}, {row['nodes'][1]} | {row['state']} | "
+                     f"{row['polarities'][0]}, {row['polarities'][1]} | {charge_text(row)} | {drains} | "
+                     f"{spacing:.3f} |")
     lines += ["", "Runs:", ""] + [f"- {run}" for run in runs] + [""]
     return "\n".join(lines)

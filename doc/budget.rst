@@ -39,6 +39,25 @@ whole run                                             443         760
 The same script took 21.4 minutes on two cores before the repair of the
 characteriser and the bench.
 
+With the ST and cascode ST latches in, the same measurement on a fresh clone of
+commit d16e1b4 ("ST and cascode ST latches: ...") gave, on 2026-12-19 (a test
+run of the project on the other six cores overlapped the views stage for about
+a minute):
+
+====================================================  ==========  ===========
+stage                                                 wall (s)    CPU (s)
+====================================================  ==========  ===========
+tools check, ``make setup``                           55          53
+``make test`` (218 tests)                             32          35
+views from source, three latches                      287         561
+``signoff run``, with the benches of three latches    367         726
+at both corners
+``make study``: 144 searches                          378         720
+``make report``                                       12          20
+whole run                                             1131        2115
+                                                      (18.9 min)
+====================================================  ==========  ===========
+
 Cost of one search and one characterisation
 -------------------------------------------
 
@@ -48,10 +67,17 @@ figure                                      measured (the run above)            
 critical-charge search (scan, bisection     5.5 core-seconds and 12.6 simulations   3 core-seconds
 and confirmation, one node, polarity and    on average: ``make study``'s 56
 state)                                      searches ran 708 simulations in 309
-                                            CPU seconds
-characterisation of one latch at one        72 core-seconds: 321 and 310            80 core-seconds
-corner                                      transients, 38 s and 34 s of wall
-                                            time on two workers
+                                            CPU seconds; with three latches, 5.0
+                                            core-seconds: 144 searches, 1,733
+                                            simulations, 720 CPU seconds
+characterisation of one latch at one        aster_latch_ref_1 72 core-seconds       80 core-seconds
+corner                                      (321 and 310 transients, 38 s and 34
+                                            s on two workers); in the second run
+                                            ref 82 and 76, aster_latch_st_1 88
+                                            and 112, aster_latch_cascst_1 96 and
+                                            108 (typical and slow), since their
+                                            18 devices cost more a transient than
+                                            the reference's 14
 signoff's checks other than its bench,      54 core-seconds: the signoff stage's
 for one cell                                186 less its bench's 24 searches
 ==========================================  ======================================  ==============
@@ -70,35 +96,36 @@ holds this as plan:budget:qcrit_search.
 Projection for the whole library
 --------------------------------
 
-The plan's count, with the measured costs above where there are some and the
-plan's targets where a stage is not built yet:
+The plan's count, with the costs of the second run above where there are some
+(94 core-seconds for a latch at a corner, the mean of the three latches) and
+the plan's targets where a stage is not built yet:
 
 ==============================================================  ==============
 stage                                                           core-minutes
 ==============================================================  ==============
 set-up and tests (tests grown to about 2 core-minutes)          3
 generation and extraction, 13 cells at 8 core-seconds           2
-Liberty, 13 cells x 2 corners x 72 core-seconds                 31
-critical charge: about 580 searches (nodes x 2 polarities x 2   53
+Liberty, 13 cells x 2 corners x 94 core-seconds                 41
+critical charge: about 580 searches (nodes x 2 polarities x 2   48
 held states, x 2 input pairs for the C-element, x 2 netlists
 x 2 corners, for the five central cells, the DICE cut copy and
-sg13g2_dlhq_1) x 5.5 core-seconds
+sg13g2_dlhq_1) x 5.0 core-seconds
 DICE two-node study (plan)                                      3
 ranking and cross-check (plan)                                  5
 block, ORFS (plan)                                              8
-signoff's checks, 13 cells x 54 core-seconds                    12
+signoff's checks, 13 cells x 55 core-seconds                    12
 faults: the DICE cut row (32 extracted searches) and the        4
 commands on stored inputs
 report                                                          0.4
-total                                                           121, so about
-                                                                61 minutes on
+total                                                           126, so about
+                                                                63 minutes on
                                                                 two cores
 ==============================================================  ==============
 
-The projection is 6 minutes over the 55 minutes that the plan allows on two
-cores. The critical charge is the whole excess: at its target of 3
-core-seconds a search it would be 29 core-minutes and the total about 48
-minutes. Nothing is dropped to close the gap; the plan says that grids and
-search counts shrink first, and which ones is left to its review
-(signoff/pending, plan:budget:qcrit_search). The characterisation meets its
-target, so plan:budget:characterisation is closed.
+The projection is 8 minutes over the 55 minutes that the plan allows on two
+cores, and 13 over 50. The critical charge and the characterisation of the
+larger cells are the excess: at 3 core-seconds a search and 80 core-seconds a
+latch and corner the total would be about 97 core-minutes, 49 minutes. Nothing
+is dropped to close the gap; the plan says that grids and search counts shrink
+first, and which ones is left to its review (signoff/pending,
+plan:budget:qcrit_search and plan:budget:characterisation).

@@ -172,6 +172,41 @@ latch's critical charge is about a third above the kit latch's, from its larger
 storage-loop devices. The study tables give the least node spacing beside
 these figures (doc/spacing.rst).
 
+Two-node strikes
+----------------
+
+A DICE latch holds its state in two pairs of nodes, and a strike on one node is
+undone by the others; it is upset by charge collected on both nodes of a
+sensitive pair at once. ``aster-keeper pairs CELL`` strikes both nodes of each
+pair of a cell (``pairs`` in aster_keeper/library.py) with equal charges, each
+through its own strike and sense source and each with its own 1% charge check,
+and searches the least charge per node that flips the cell, with the same scan,
+bisection, guards and confirmation as the single-node bench. Each node gets the
+polarity that pushes it away from its held value: negative on a node that
+holds 1, positive on a node that holds 0. sg13g2_dlhq_1's qint and qint_b hold
+opposite values, so they get opposite polarities. The search runs on the
+extracted netlist at typ_1p20V_25C, in both held states.
+
+``aster-keeper pair-tables`` writes study/two_node_typ_1p20V_25C.md, with the
+distance between the drains that collect the two charges beside each figure: a
+negative strike's charge is collected at an NMOS drain, a positive one's at a
+PMOS drain, so the pair's spacing depends on the held state. tests/test_qcrit.py
+strikes sg13g2_dlhq_1's pair with the nodes named in both orders and gets one
+figure (6.777 fC per node on its schematic at typ_1p20V_25C, under ``make test``
+on 2026-12-19), and tests/test_spacing.py measures its collecting drains in
+both orders.
+
+Fault copies
+------------
+
+The study measures a fault copy beside the intact cell where the plan names
+one. ``aster-keeper qcrit-fault`` applies the fault's patch under tests/faults/
+to copies of the cell's schematic and generator in build/fault/NAME/, draws the
+copy's GDS with the patched generator, extracts it with ``signoff extract`` run
+from that folder, and searches both netlists at both corners. A patch that does
+not apply, or that changes only one of the two sources, stops the run
+(tests/test_faults.py). The study tables label such rows "fault copy".
+
 Second computation
 ------------------
 

@@ -15,8 +15,9 @@ REFERENCE = Path("cells/aster_latch_ref_1.spice")
 
 
 def strike(node="in1", polarity=1, state=0, cell="aster_latch_ref_1", state_node="nq", state_inverted=True,
-           q_inverted=False, moved=None):
-    return qcrit.Strike(cell, node, polarity, state, state_node, state_inverted, q_inverted, moved)
+           q_inverted=False, moved=None, partner=None, partner_polarity=0):
+    return qcrit.Strike(cell, node, polarity, state, state_node, state_inverted, q_inverted, moved, partner,
+                        partner_polarity)
 
 
 # the pulse, in ngspice at the bench's step
@@ -382,3 +383,51 @@ def test_strikes_of_a_celement_cover_both_inputs():
     found = qcrit.strikes("muller_keeper", record)
     assert len(found) == 2 * 2 * 2 * 2
     assert {s.moved for s in found} == {"A", "B"}
+
+
+# two-node strikes on a sensitive pair
+
+def test_pair_polarities_in_both_orders():
+    """Each node gets the polarity that pushes it from its held value, whichever node is named first."""
+    from aster_keeper.library import Cell
+    dice = Cell(None, ("x1", "x2", "x3", "x4"), "x2", True, pairs=(("x1", "x3"),), complement=("x2", "x4"))
+    swapped = Cell(None, ("x1", "x2", "x3", "x4"), "x2", True, pairs=(("x3", "x1"),), complement=("x2", "x4"))
+    for record in (dice, swapped):
+        found = {s.state: dict(s.nodes()) for s in qcrit.pair_strikes("dice", record)}
+        assert found == {0: {"x1": 1, "x3": 1}, 1: {"x1": -1, "x3": -1}}
+    kit = Cell(None, ("qint", "qint_b"), "qint_b", True, pairs=(("qint_b", "qint"),), complement=("qint_b",))
+    found = {s.state: dict(s.nodes()) for s in qcrit.pair_strikes("sg13g2_dlhq_1", kit)}
+    assert found == {0: {"qint": 1, "qint_b": -1}, 1: {"qint": -1, "qint_b": 1}}
+
+
+def pair_status(**change):
+    values = {"partner_delivered": "5e-15", "partner_before": "1.2", "partner_max": "1.2", "partner_min": "0.5",
+              "partner_late": "1.2"}
+    values.update(change)
+    return status().rstrip("\n") + " " + " ".join(f"{k}={v}" for k, v in values.items()) + "\n"
+
+
+def test_pair_status_line_checks_both_charges():
+    pair = strike(partner="lo1", partner_polarity=-1)
+    with pytest.raises(qcrit.BenchError, match="delivered .* to lo1"):
+        qcrit.parse_step(pair_status(), "scan", 0, 5e-15, TYPICAL, pair, PULSE)
+    step = qcrit.parse_step(pair_status(partner_delivered="-5.04e-15"), "scan", 0, 5e-15, TYPICAL, pair, PULSE)
+    assert step.values["partner_min"] == 0.5
+    with pytest.raises(qcrit.BenchError, match="does not parse"):
+        qcrit.parse_step(status(), "scan", 0, 5e-15, TYPICAL, pair, PULSE)
+
+
+def test_pair_search_in_both_orders(tmp_path):
+    """The kit latch's qint and qint_b struck together, named in either order, give one figure."""
+    from aster_keeper.study import netlist_path
+    netlist = netlist_path("sg13g2_dlhq_1", "schematic")
+    found = []
+    for first, second in (("qint", "qint_b"), ("qint_b", "qint")):
+        polarity = {"qint": -1, "qint_b": 1}
+        target = qcrit.Strike("sg13g2_dlhq_1", first, polarity[first], 1, "qint_b", True,
+                              partner=second, partner_polarity=polarity[second])
+        result = qcrit.run_strike(netlist, target, TYPICAL, PULSE, tmp_path / first)
+        print(f"{first} first: {qcrit.format_charge(result)} per node")
+        found.append(result)
+    assert found[0].outcome == found[1].outcome == "flip"
+    assert found[0].high == pytest.approx(found[1].high, rel=PULSE.bracket)

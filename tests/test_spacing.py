@@ -204,3 +204,21 @@ def test_report(tmp_path):
     print(table, flush=True)
     assert "| aster_latch_ref_1 | 0.130 | in1, lo1 |" in table.splitlines()
     assert any(line.startswith("| sg13g2_dlhq_1 | ") for line in table.splitlines())
+
+
+def test_collecting_drains_in_both_orders():
+    """qint holds 1 and qint_b 0: a negative strike on qint meets an NMOS drain, a positive one on qint_b a PMOS."""
+    gds, cdl = spacing.kit_paths()
+    forward = spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint", -1), ("qint_b", 1))
+    backward = spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint_b", 1), ("qint", -1))
+    other = spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint", 1), ("qint_b", -1))
+    print(f"qint NMOS to qint_b PMOS {forward.distance:.3f} um, qint PMOS to qint_b NMOS {other.distance:.3f} um")
+    assert forward.distance == backward.distance
+    assert forward.distance != other.distance
+    assert forward.distance >= spacing.kit_spacing().distance
+
+
+def test_collecting_spacing_of_one_node_fails():
+    gds, cdl = spacing.kit_paths()
+    with pytest.raises(spacing.SpacingError, match="two different nodes"):
+        spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint", -1), ("qint", 1))
