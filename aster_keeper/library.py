@@ -24,7 +24,7 @@ CELLS = {
                              bench="qcrit_st"),
     "aster_latch_cascst_1": Cell("aster_keeper.layout.aster_latch_cascst_1",
                                  ("in1", "nq", "st1", "st2", "fb1", "fb2"), "nq", True, bench="qcrit_cascst"),
-    "aster_latch_dice_1": Cell("aster_keeper.layout.aster_latch_dice_1", ("x1", "x2", "x3", "x4"), "x2", True,
+    "aster_latch_dice_1": Cell("aster_keeper.layout.aster_latch_dice_1", ("x1", "x2", "x3", "x4"), "x4", True,
                                bench="qcrit_dice", pairs=(("x1", "x3"), ("x2", "x4")), complement=("x2", "x4")),
 }
 

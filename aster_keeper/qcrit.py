@@ -66,6 +66,7 @@ class Strike:
     moved: str | None = None   # a C-element's input that moves to disagree; None for a latch
     partner: str | None = None  # a second node struck at once with an equal charge
     partner_polarity: int = 0
+    held: tuple = ()       # (node, inverted) of more storage nodes whose level the state fixes
 
     def level(self, inverted: bool) -> int:
         """The logic level of a node that holds the state, or its complement."""
@@ -181,7 +182,8 @@ def deck(netlist: Path, strike: Strike, corner, pulse, header_file=None) -> str:
         f"{sources}"
         f"Xcell {' '.join(nets[p.upper()] for p in ports)} {strike.cell}\n"
         f"Cload q 0 {pulse.load_f:g}\n"
-        f".nodeset v(q)={q_level:g} v(xcell.{strike.state_node})={state_level:g}\n"
+        f".nodeset v(q)={q_level:g} v(xcell.{strike.state_node})={state_level:g}"
+        f"{''.join(f' v(xcell.{node})={corner.vdd * strike.level(inverted):g}' for node, inverted in strike.held)}\n"
         f"{''.join(strike_source(f'xcell.{node}', polarity, pulse, pulse.low_c, SOURCES[k]) for k, (node, polarity) in enumerate(strike.nodes()))}"
         f".end\n"
     )
@@ -444,8 +446,13 @@ def least(results):
 
 def strikes(cell: str, record):
     """Every node, polarity and held state of a cell, and for a C-element each input that moves."""
-    return [Strike(cell, node, polarity, state, record.state, record.state_inverted, moved=moved)
+    return [Strike(cell, node, polarity, state, record.state, record.state_inverted, moved=moved, held=held(record))
             for node in record.storage for polarity in (1, -1) for state in (0, 1) for moved in record.moved]
+
+
+def held(record) -> tuple:
+    """The pair nodes of a cell with whether each holds the complement of Q, for the operating point's node sets."""
+    return tuple((node, node in record.complement) for pair in record.pairs for node in pair)
 
 
 def away(level: int) -> int:
@@ -464,7 +471,7 @@ def pair_strikes(cell: str, record):
         for state in (0, 1):
             levels = [state ^ (node in record.complement) for node in (first, second)]
             found.append(Strike(cell, first, away(levels[0]), state, record.state, record.state_inverted,
-                                partner=second, partner_polarity=away(levels[1])))
+                                partner=second, partner_polarity=away(levels[1]), held=held(record)))
     return found
 
 

@@ -214,7 +214,7 @@ def measure_pairs(cell: str, out: Path, workers=None, path=None, corner_name=PAI
     corner = specification.corner(corner_name)
     path = Path(path) if path else netlist_path(cell, "extracted")
     folder = Path("build") / "sim" / "pairs" / corner_name / cell
-    print(f"pairs: {cell} on its extracted netlist at {corner_name}", flush=True)
+    print(f"pairs: {cell} on {path} at {corner_name}", flush=True)
     jobs = qcrit.pair_strikes(cell, record)
     results = qcrit.run_cell(path, cell, record, corner, specification.pulse(), folder, workers=workers, jobs=jobs)
     rows = [pair_row(result) for result in results]

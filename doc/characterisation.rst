@@ -165,6 +165,10 @@ setup, D rise / fall              71.9 / 89.9           61.3 / 37.0           12
 hold, D rise / fall               -56.0 / -52.4         -44.7 / -5.6          -94.8 / -84.2         -73.7 / -8.5
 ================================  ====================  ====================  ====================  ====================
 
+aster_latch_dice_1 at the same points: D to Q 130.0 / 124.6 ps (typical) and
+207.3 / 201.2 ps (slow), GATE to Q 178.8 / 187.6 and 284.8 / 301.5 ps, setup
+59.6 / 14.2 and 99.7 / 35.0 ps, hold -47.9 / 3.1 and -79.6 / 0.0 ps.
+
 The Schmitt trigger doubles D to Q over the reference latch: two devices in
 series drive nq, and its hysteresis moves the switching point of in1 away from
 VDD/2. Its setup grows with it, since setup is held to the same 10% push-out of

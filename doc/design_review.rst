@@ -75,8 +75,10 @@ First review
      - The bench prints 200 with ``qcrit_flipped = 0``; the DICE row's limit is
        set from its first result; QPAR is reported as a lower bound.
      - tests/test_qcrit.py: test_no_flip_sorts_above_every_value,
-       test_least_in_both_orders; the DICE row stays open with its cell
-       (plan:cell:aster_latch_dice_1).
+       test_least_in_both_orders; the DICE row qcrit_dice (min 190 fC) passes
+       with 200 fC and ``qcrit_flipped = 0`` at both corners, and the cut
+       copy fails it (``signoff run``, 2026-12-19). QPAR stays open with the
+       ranking (plan:study:ranking).
    * - 7
      - The dlhq_1 search gave 9.59 fC at a 20 ps step where an integrator saw
        8.58 fC delivered.
@@ -225,7 +227,12 @@ the plan; this table says where the project stands.
        towards a flip and the other away.
      - each node of a pair gets the polarity that pushes it away from its held
        value.
-     - open: the DICE two-node study (plan:study:two_node_strike).
+     - covered: the two-node study gives each node the polarity that pushes it
+       from its held value (aster_keeper/qcrit.py, pair_strikes);
+       tests/test_qcrit.py, test_pair_polarities_in_both_orders (DICE and
+       sg13g2_dlhq_1, each pair named in both orders) and
+       test_pair_search_in_both_orders (sg13g2_dlhq_1's qint and qint_b
+       struck in both orders give 6.777 fC per node).
 
 Repair of the landed tree
 -------------------------
@@ -333,3 +340,34 @@ the plan should expect.
        where the reference needs I2, T2 and a third net across the middle
        rail. The ST latch is 1.20 times.
      - ``make study`` size table, 2026-12-19.
+
+The DICE latch
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - case
+     - what was done
+     - covered by
+   * - The write must overpower the interlock at the slow corner, or the
+       latch cannot be written at all there.
+     - Write gates at the base transmission-gate sizes; each fights one
+       interlocked device of its node until the ring turns over.
+     - tests/test_dice_write.py: a 2 ns write still turns the cell over at
+       0.277 times the write gates' width, not at 0.261, for both values at
+       slow_1p08V_125C, a margin of 3.6 (doc/sizing.rst).
+   * - A DICE whose one cross-coupling is cut (node x2's pull-up and pull-down
+       both driven from x1) still passes DRC and LVS against its own
+       schematic, and only its critical charge shows the fault.
+     - tests/faults/dice_cut.patch cuts it in the schematic and the generator
+       alike; the specification's row qcrit_dice holds the intact cell above
+       its minimum, and the study measures the cut copy beside it.
+     - signoff's ``faults`` check ([[fault]] with fails = "spec:qcrit_dice");
+       the study tables' fault-copy rows on both netlists at both corners.
+   * - The intact DICE never flips from one node up to 200 fC, so its row
+       needs a number (finding 6).
+     - The bench prints 200 with ``qcrit_flipped = 0``; the row's minimum is
+       set below the first measured extracted result.
+     - signoff's ``spec`` check, qcrit_dice at both corners.

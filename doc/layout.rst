@@ -119,12 +119,25 @@ reference latch: its feedback is one stacked chain that shares the in1 column
 with T1, where the reference's feedback is I2 and T2 with a third net, lo1,
 that crosses the middle rail.
 
+aster_latch_dice_1 is 5.76 um by 7.56 um (43.55 um2, 1.41 times sg13g2_dlhq_1's,
+1.20 times aster_latch_ref_1's). Its bottom half holds the clk inverter, the
+four write gates and the input inverter, which shares its db drain with the
+fourth write gate; its top half holds the GATE inverter, the interlocked ring
+as four node columns x1, x2, x3, x4 from left to right, and the output inverter
+on x4. Each node's two drains are joined by its own Metal2 line, which also
+crosses the middle rail to the node's write gate below, so x1, x2, x3 and x4
+cross at x = 1.86, 2.88, 3.39 and 4.41, and clkb at x = 0.33. The nodes of each
+sensitive pair, (x1, x3) and (x2, x4), are one node column apart;
+study/two_node_typ_1p20V_25C.md gives the distance between the drains that
+collect each pair's charges. A wider cell could move them further apart; this
+one keeps the 12 sites of the ST latch.
+
 Blocks that the generators share stand once in the column placer: a pair of
 NMOS and PMOS chains on the same columns (``chain_pair``), the gate span between
 them (``gate_span``), a drain strap (``drain_strap``) and Via1 on both pads of a
 column (``pads_to_metal2``). The three cells' GDS were compared by XOR before
 and after the shared blocks moved there, and are equal.
 
-``signoff run signoff/aster.toml`` on 2026-12-19 finds all three clean in DRC,
+``signoff run signoff/aster.toml`` on 2026-12-19 finds all four clean in DRC,
 LVS, extraction, LEF, originality and abutment, with each other and with
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1.

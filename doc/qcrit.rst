@@ -80,13 +80,18 @@ cell                  storage nodes                 main state node   state node
 aster_latch_ref_1     in1, nq, lo1                  nq                the complement of Q
 aster_latch_st_1      in1, nq, lo1, st1, st2        nq                the complement of Q
 aster_latch_cascst_1  in1, nq, st1, st2, fb1, fb2   nq                the complement of Q
+aster_latch_dice_1    x1, x2, x3, x4                x4                the complement of Q
 sg13g2_dlhq_1         qint, qint_b                  qint_b            the complement of Q
 ====================  ============================  ================  ====================
 
 st1 and st2 are the Schmitt trigger's stack nodes, fb1 and fb2 the stack nodes
 of the cascode ST latch's clocked feedback inverter. Each is a diffusion that
 two stacked devices share, so a strike can reach it; fb1 and fb2 have no
-contact, and the extracted netlist still names them on the devices' lines.
+contact, and the extracted netlist still names them on the devices' lines. The
+DICE latch's storage nodes are its four interlocked nodes; its input inverter's
+output db is no storage node, since the write gates that it drives are off
+while the latch holds. Its operating point gets node sets on all four nodes
+(the pairs of library.py name them), so that it starts in the state asked for.
 
 The search
 ----------

@@ -26,6 +26,8 @@ feedback transmission gate T2          0.50          0.74
 storage inverters I1, I2               0.50          0.74
 Schmitt trigger, stack and feedback    0.50          0.74
 clocked feedback inverter, all four    0.50          0.74
+DICE input inverter, write gates and   0.50          0.74
+interlocked devices
 output inverter I3 (_1 drive)          0.74          1.12
 =====================================  ============  ============
 
@@ -127,6 +129,56 @@ MN8     nmos    Q, nq, VSS            0.74      I3
 MP8     pmos    Q, nq, VDD            1.12      I3
 ======  ======  ====================  ========  ======================
 
-The schematics are cells/aster_latch_st_1.spice and
-cells/aster_latch_cascst_1.spice; each generator reads the same sizes from its
-SIZES table, and LVS holds the two together.
+aster_latch_dice_1
+------------------
+
+"A Nanoscale CMOS Technology for Hardened Latch with Efficient Design",
+Hardening Techniques, Fig. 1 and Fig. 2 (the DICE cell, reference [3] of
+"Design and Performance Evaluation of Radiation Hardened Latches for Nanoscale
+CMOS"). Node xi is pulled up by a PMOS gated by x(i-1) and pulled down by an
+NMOS gated by x(i+1); x1 and x3 hold D, x2 and x4 its complement, and Q comes
+from x4. Four write gates, on while GATE is high, drive D onto x1 and x3 and
+db, D's complement, onto x2 and x4.
+
+======  ======  ====================  ========  ======================
+device  kind    drain, gate, source   W (um)    role
+======  ======  ====================  ========  ======================
+MN0     nmos    clkb, GATE, VSS       0.50      GATE buffer
+MP0     pmos    clkb, GATE, VDD       0.74      GATE buffer
+MN1     nmos    clk, clkb, VSS        0.50      GATE buffer
+MP1     pmos    clk, clkb, VDD        0.74      GATE buffer
+MN2     nmos    db, D, VSS            0.50      input inverter
+MP2     pmos    db, D, VDD            0.74      input inverter
+MN_w1   nmos    x1, clk, D            0.50      write gate
+MP_w1   pmos    x1, clkb, D           0.74      write gate
+MN_w2   nmos    x2, clk, db           0.50      write gate
+MP_w2   pmos    x2, clkb, db          0.74      write gate
+MN_w3   nmos    x3, clk, D            0.50      write gate
+MP_w3   pmos    x3, clkb, D           0.74      write gate
+MN_w4   nmos    x4, clk, db           0.50      write gate
+MP_w4   pmos    x4, clkb, db          0.74      write gate
+MP_x1   pmos    x1, x4, VDD           0.74      node x1 pull-up
+MN_x1   nmos    x1, x2, VSS           0.50      node x1 pull-down
+MP_x2   pmos    x2, x1, VDD           0.74      node x2 pull-up
+MN_x2   nmos    x2, x3, VSS           0.50      node x2 pull-down
+MP_x3   pmos    x3, x2, VDD           0.74      node x3 pull-up
+MN_x3   nmos    x3, x4, VSS           0.50      node x3 pull-down
+MP_x4   pmos    x4, x3, VDD           0.74      node x4 pull-up
+MN_x4   nmos    x4, x1, VSS           0.50      node x4 pull-down
+MN8     nmos    Q, x4, VSS            0.74      I3
+MP8     pmos    Q, x4, VDD            1.12      I3
+======  ======  ====================  ========  ======================
+
+The interlocked devices take the storage inverters' base sizes, so that each
+node's restoring drive equals the reference latch's. A write must overpower
+them: each write gate fights one interlocked device of its node until the ring
+turns over, and the weakest fight is a write gate pulling a node up against its
+NMOS pull-down. The write gates take the base transmission-gate sizes, which
+leaves a margin of 3.6 at the slow corner: tests/test_dice_write.py scales the
+four write gates with the models' multiplier and finds that a 2 ns write still
+turns the cell over at 0.277 times their width, and not at 0.261, for both
+values (slow_1p08V_125C; its printout under ``make test`` on 2026-12-19).
+
+The schematics are cells/aster_latch_st_1.spice, cells/aster_latch_cascst_1.spice
+and cells/aster_latch_dice_1.spice; each generator reads the same sizes from
+its SIZES table, and LVS holds the two together.

@@ -14,24 +14,28 @@ sg13g2_dlhq_1.
 | aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 | 11.56 / 9.08 fC |
 | aster_latch_st_1 | ST latch: the reference latch with I1 replaced by a six-transistor Schmitt trigger | D GATE Q | 5.76 um by 7.56 um | 1.41 | 15.56 / 12.54 fC |
 | aster_latch_cascst_1 | cascode ST latch: the ST latch with a clocked, stacked inverter as its feedback | D GATE Q | 4.32 um by 7.56 um | 1.06 | 16.17 / 13.19 fC |
+| aster_latch_dice_1 | DICE latch: four interlocked nodes, written through clocked transmission gates from D and its complement | D GATE Q | 5.76 um by 7.56 um | 1.41 | no flip up to 200 fC from one node, at both corners |
 
 sg13g2_dlhq_1, measured the same way, gives 8.82 / 7.07 fC. The critical charges of the
-library's cells are from the benches qcrit_ref, qcrit_st and qcrit_cascst of `signoff run
-signoff/aster.toml` on 2026-12-19, those of sg13g2_dlhq_1 from `make study` the same day;
-the sizes are from `make study`. study/ holds the tables, with each cell's critical charge
-and area over aster_latch_ref_1's.
+library's cells are from the benches qcrit_ref, qcrit_st, qcrit_cascst and qcrit_dice of
+`signoff run signoff/aster.toml` on 2026-12-19, those of sg13g2_dlhq_1 from `make study` the
+same day; the sizes are from `make study`. study/ holds the tables, with each cell's critical
+charge and area over aster_latch_ref_1's, the DICE copy with one cross-coupling cut (a fault
+that signoff's `faults` check catches), and the two-node strikes on the sensitive pairs of
+aster_latch_dice_1 and sg13g2_dlhq_1.
 
 | cell | GATE to Q, rise / fall | setup, D rise / fall |
 | --- | --- | --- |
 | aster_latch_ref_1 | 130.5 / 149.7 ps | 19.0 / -3.4 ps |
 | aster_latch_st_1 | 213.6 / 250.9 ps | 71.9 / 89.9 ps |
 | aster_latch_cascst_1 | 222.8 / 256.5 ps | 61.3 / 37.0 ps |
+| aster_latch_dice_1 | 178.8 / 187.6 ps | 59.6 / 14.2 ps |
 
 These are typ_1p20V_25C figures of lib/aster_typ_1p20V_25C.lib (`make lib` on 2026-12-19) at
 18.6 ps input transition and 1 fF load; doc/characterisation.rst has both corners.
 
-The rest of the plan (DICE and SEM latches, C-elements, the mutex, the flip-flop, the _2
-drives and the block) is listed in signoff/pending until it is built.
+The rest of the plan (SEM latches, C-elements, the mutex, the flip-flop, the _2 drives and
+the block) is listed in signoff/pending until it is built.
 
 ## Setting up and running
 
