@@ -3,7 +3,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := aster_latch_ref_1 aster_latch_st_1 aster_latch_cascst_1 aster_latch_dice_1
+CELLS := aster_latch_ref_1 aster_latch_st_1 aster_latch_cascst_1 aster_latch_dice_1 aster_muller2_cascst_1
 KIT_LATCH := sg13g2_dlhq_1
 # cells whose sensitive pairs the two-node study strikes
 PAIR_CELLS := $(KIT_LATCH) aster_latch_dice_1

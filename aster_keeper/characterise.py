@@ -100,10 +100,15 @@ class Bench:
         self.count = 0
 
     def deck(self, data, clock, extra=""):
-        """The cell with its supply, its two drivers (these source values) and its load."""
+        """The cell with its supply, its two drivers (these source values) and its load.
+
+        A latch's D and GATE are driven on nets d and gate; a C-element's A
+        on net d and B on net gate, so the same drivers and probes serve.
+        """
         models = f".include {self.header_file}\n" if self.header_file else header(self.corner)
         ports = _ports(self.netlist, self.cell)
-        nets = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
+        first, second = INPUTS[kind_of(ports)]
+        nets = {first: "d", second: "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
         return (f"characterisation of {self.cell}\n{models}"
                 f".include {Path(self.netlist).resolve()}\n"
                 f"Vsupply vdd 0 {self.vdd:g}\n"
@@ -135,12 +140,24 @@ class Bench:
         self.session.close()
 
 
+# the two driven inputs of each kind of cell, on nets d and gate
+INPUTS = {"latch": ("D", "GATE"), "celement": ("A", "B")}
+
+
+def kind_of(ports) -> str:
+    """latch (D GATE Q) or celement (A B Q), from a cell's ports."""
+    names = sorted(p.upper() for p in ports)
+    for kind, (first, second) in INPUTS.items():
+        if names == sorted([first, second, "Q", "VDD", "VSS"]):
+            return kind
+    raise CharacteriseError(f"ports {' '.join(ports)} are neither a latch's (D GATE Q) nor a C-element's (A B Q)")
+
+
 def _ports(netlist, cell):
     from aster_keeper.qcrit import subckt_ports
     ports = subckt_ports(netlist, cell)
-    if sorted(p.upper() for p in ports) != ["D", "GATE", "Q", "VDD", "VSS"]:
-        raise CharacteriseError(f"{cell} has ports {' '.join(ports)}, not those of a latch")
-    return ports
+    kind_of(ports)
+    return [p.upper() for p in ports]
 
 
 def phase(transition):
@@ -429,16 +446,7 @@ def passive_energy(bench: Bench, transition_ns):
 
 
 def leakage(bench: Bench):
-    """Static power from all sources in each state of D, GATE and Q (pW), at the operating point.
-
-    A transient leaves stack nodes that a device charges in its
-    subthreshold region still settling nanoseconds later, so each state is
-    an operating point of its own deck: D and GATE at their levels, and node
-    sets on Q and the cell's main state node for the stored value.
-    """
-    from aster_keeper import library
-    vdd = bench.vdd
-    record = library.CELLS.get(bench.cell) or library.KIT_CELLS.get(bench.cell)
+    """Static power from all sources in each state of D, GATE and Q (pW), at the operating point."""
     found = []
     for stored in (0, 1):
         for clock in (0, 1):
@@ -446,22 +454,36 @@ def leakage(bench: Bench):
                 if clock and data != stored:
                     continue
                 when = f"{'' if data else '!'}D&{'' if clock else '!'}GATE&{'' if stored else '!'}Q"
-                sets = f"v(q)={stored * vdd:g}"
-                if record is not None:
-                    sets += f" v(xcell.{record.state})={(stored ^ record.state_inverted) * vdd:g}"
-                name = f"leakage_{when.replace('&', '_').replace('!', 'n')}.sp"
-                (bench.folder / name).write_text(bench.deck(f"{data * vdd:g}", f"{clock * vdd:g}", f".nodeset {sets}\n"))
-                with Session(bench.folder / name) as session:
-                    output = session.command("op\nlet vq = v(q)\nlet isup = i(vsupply)\nlet idata = i(vdata)\n"
-                                             "let iclock = i(vclock)\necho LEAK $&vq $&isup $&idata $&iclock")
-                bench.count += 1
-                q, supply, data_current, clock_current = leak_line(output, when)
-                if (q > vdd / 2) != bool(stored):
-                    raise CharacteriseError(f"{bench.cell} does not hold {stored} at D={data} GATE={clock}: "
-                                            f"Q is {q:.3f} V at the operating point")
-                power = -vdd * supply - data * vdd * data_current - clock * vdd * clock_current
-                found.append((when, power * 1e12))
+                found.append((when, state_leakage(bench, data, clock, stored, when)))
     return found
+
+
+def state_leakage(bench: Bench, first: int, second: int, stored: int, when: str) -> float:
+    """Static power from all sources in one state (pW): the operating point of its own deck.
+
+    A transient leaves stack nodes that a device charges in its
+    subthreshold region still settling nanoseconds later, so the state is
+    an operating point with the two inputs at their levels and node sets
+    on Q and the cell's main state node for the stored value.
+    """
+    from aster_keeper import library
+    vdd = bench.vdd
+    record = library.CELLS.get(bench.cell) or library.KIT_CELLS.get(bench.cell)
+    sets = f"v(q)={stored * vdd:g}"
+    if record is not None:
+        sets += f" v(xcell.{record.state})={(stored ^ record.state_inverted) * vdd:g}"
+    name = f"leakage_{when.replace('&', '_').replace('!', 'n')}.sp"
+    (bench.folder / name).write_text(bench.deck(f"{first * vdd:g}", f"{second * vdd:g}", f".nodeset {sets}\n"))
+    with Session(bench.folder / name) as session:
+        output = session.command("op\nlet vq = v(q)\nlet isup = i(vsupply)\nlet idata = i(vdata)\n"
+                                 "let iclock = i(vclock)\necho LEAK $&vq $&isup $&idata $&iclock")
+    bench.count += 1
+    q, supply, first_current, second_current = leak_line(output, when)
+    if (q > vdd / 2) != bool(stored):
+        raise CharacteriseError(f"{bench.cell} does not hold {stored} in state {when}: "
+                                f"Q is {q:.3f} V at the operating point")
+    power = -vdd * supply - first * vdd * first_current - second * vdd * second_current
+    return power * 1e12
 
 
 def leak_line(output: str, when: str):
@@ -499,6 +521,9 @@ def run_job(job, netlist, cell, corner, folder, header_file=None):
     name = "_".join(str(part) for part in job)
     bench = Bench(netlist, cell, corner, Path(folder) / name, header_file)
     try:
+        if job[0].startswith("celement"):
+            from aster_keeper import muller
+            return muller.run_job(job, name, bench, cell, corner)
         return _run_job(job, name, bench, cell, corner)
     except (CharacteriseError, waves.MeasureError, SimulationError) as error:
         raise CharacteriseError(f"{cell} at {corner.name}, job {name}: {error}") from error
@@ -539,6 +564,9 @@ def _run_job(job, name, bench, cell, corner):
 def measure(netlist: Path, cell: str, corner, folder: Path, header_file=None, workers=None, job_list=None):
     """All jobs of a cell at a corner, on a pool of workers; any failure fails the whole."""
     workers = workers or len(os.sched_getaffinity(0))
+    if job_list is None and kind_of(_ports(netlist, cell)) == "celement":
+        from aster_keeper import muller
+        job_list = muller.jobs()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_job, job, netlist, cell, corner, folder, header_file)
                    for job in (job_list or jobs())]
@@ -602,8 +630,15 @@ def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
 
 def library(corner, cells) -> "liberty.Library":
     """A whole library of one corner from (name, area, results) of each cell."""
+    from aster_keeper import muller
+
+    def cell(name, area, results):
+        if results and results[0][0][0].startswith("celement"):
+            return muller.liberty_cell(name, area, results)
+        return liberty_cell(name, area, results)
+
     return liberty.Library(f"aster_{corner.name}", corner.process, corner.temp, corner.vdd,
-                           [liberty_cell(name, area, results) for name, area, results in cells])
+                           [cell(name, area, results) for name, area, results in cells])
 
 
 def characterise(cell: str, corner_name: str, netlist: Path, folder: Path, workers=None, header_file=None):

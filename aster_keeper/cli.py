@@ -160,10 +160,12 @@ def command_verilog(args):
     text = Path(args.lib).read_text()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    generator = "`make verilog` (aster_keeper.verilog) from the typical Liberty"
     for name in args.cells or list(library.CELLS):
-        timing = verilog.specify_timing(text, name)
-        model = verilog.latch_model(name, "D", "GATE", "Q", timing,
-                                    generator="`make verilog` (aster_keeper.verilog) from the typical Liberty")
+        if verilog.is_celement(text, name):
+            model = verilog.celement_model(name, "A", "B", "Q", verilog.celement_timing(text, name), generator)
+        else:
+            model = verilog.latch_model(name, "D", "GATE", "Q", verilog.specify_timing(text, name), generator)
         (out / f"{name}.v").write_text(model)
         print(f"verilog: {name} -> {out / f'{name}.v'}", flush=True)
 

@@ -62,6 +62,8 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     function: str | None = None
+    state_function: str | None = None
+    internal_node: str | None = None
     clock: bool = False
     max_transition: float | None = None
     max_capacitance: float | None = None
@@ -78,6 +80,7 @@ class Cell:
     leakage: list[tuple[str, float]]
     cell_leakage: float
     latch: tuple[str, str] | None = None
+    statetable: tuple[str, str, list[str]] | None = None   # inputs, internal node, rows
 
 
 @dataclass
@@ -266,6 +269,10 @@ def pin_text(pin: Pin, templates: Templates, where: str) -> list[str]:
     lines.append(f'      direction : "{pin.direction}";')
     if pin.function is not None:
         lines.append(f"      function : {quoted(pin.function)};")
+    if pin.internal_node is not None:
+        lines.append(f"      internal_node : {quoted(pin.internal_node)};")
+    if pin.state_function is not None:
+        lines.append(f"      state_function : {quoted(pin.state_function)};")
     for attribute in ("min_capacitance", "max_capacitance", "max_transition",
                       "capacitance", "rise_capacitance", "fall_capacitance"):
         value = getattr(pin, attribute)
@@ -296,6 +303,14 @@ def cell_text(cell: Cell, templates: Templates) -> list[str]:
         lines += ["    latch (IQ, IQN) {",
                   f"      data_in : {quoted(data_in)};",
                   f"      enable : {quoted(enable)};",
+                  "    }"]
+    if cell.statetable is not None:
+        inputs, internal, rows = cell.statetable
+        if not rows or any(row.count(":") != 2 for row in rows):
+            raise LibertyError(f"{where}: a statetable row is 'inputs : state : next', not {rows}")
+        table = ", \\\n               ".join(rows)
+        lines += [f"    statetable ({quoted(inputs)}, {quoted(internal)}) {{",
+                  f'      table : "{table}";',
                   "    }"]
     lines.append("  }")
     return lines

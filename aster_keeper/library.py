@@ -26,6 +26,8 @@ CELLS = {
                                  ("in1", "nq", "st1", "st2", "fb1", "fb2"), "nq", True, bench="qcrit_cascst"),
     "aster_latch_dice_1": Cell("aster_keeper.layout.aster_latch_dice_1", ("x1", "x2", "x3", "x4"), "x4", True,
                                bench="qcrit_dice", pairs=(("x1", "x3"), ("x2", "x4")), complement=("x2", "x4")),
+    "aster_muller2_cascst_1": Cell("aster_keeper.layout.aster_muller2_cascst_1", ("x", "st1", "st2", "k1", "k2"), "x",
+                                   True, moved=("A", "B"), bench="qcrit_celement"),
 }
 
 # the cell that the study's ratios are taken against

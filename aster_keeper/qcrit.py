@@ -38,6 +38,10 @@ from aster_keeper.ngspice import Session, SimulationError, header, prepare
 # timing of the strike (s)
 STRIKE = 50e-12
 BEFORE = 20e-12
+# a C-element's moved input changes, and its strike follows (s)
+INPUT_CHANGE = 0.1e-9
+INPUT_EDGE = 50e-12
+CELEMENT_STRIKE = 0.3e-9
 SETTLE_SPAN = 0.5e-9
 # a held node lies within this share of the supply from its rail
 HOLD_BAND = 0.10
@@ -71,6 +75,11 @@ class Strike:
     def level(self, inverted: bool) -> int:
         """The logic level of a node that holds the state, or its complement."""
         return self.state ^ int(inverted)
+
+    @property
+    def at(self) -> float:
+        """Time of the strike: a latch holds from the operating point, a C-element once its inputs disagree."""
+        return STRIKE if self.moved is None else CELEMENT_STRIKE
 
     def nodes(self):
         """(node, polarity) of each struck node."""
@@ -151,11 +160,15 @@ def _joined_lines(text):
 
 
 def check_nodes(netlist: Path, strike: Strike):
-    """ngspice makes a new node for any name that only a source uses, so each node must be on a device line."""
+    """ngspice makes a new node for any name that only a source uses, so each node must be an inner node on a device line."""
     nodes = device_nodes(netlist, strike.cell)
+    ports = {port.lower() for port in subckt_ports(netlist, strike.cell)}
     for name in [node for node, _ in strike.nodes()] + [strike.state_node]:
         if name.lower() not in nodes:
             raise BenchError(f"node {name} is on no transistor of {strike.cell} in {netlist}")
+        # inside the subcircuit a port has its outer net's name, so xcell.PORT would be a new, empty node
+        if name.lower() in ports:
+            raise BenchError(f"node {name} is a port of {strike.cell}; the bench strikes inner nodes only")
 
 
 # the deck
@@ -184,7 +197,7 @@ def deck(netlist: Path, strike: Strike, corner, pulse, header_file=None) -> str:
         f"Cload q 0 {pulse.load_f:g}\n"
         f".nodeset v(q)={q_level:g} v(xcell.{strike.state_node})={state_level:g}"
         f"{''.join(f' v(xcell.{node})={corner.vdd * strike.level(inverted):g}' for node, inverted in strike.held)}\n"
-        f"{''.join(strike_source(f'xcell.{node}', polarity, pulse, pulse.low_c, SOURCES[k]) for k, (node, polarity) in enumerate(strike.nodes()))}"
+        f"{''.join(strike_source(f'xcell.{node}', polarity, pulse, pulse.low_c, SOURCES[k], strike.at) for k, (node, polarity) in enumerate(strike.nodes()))}"
         f".end\n"
     )
 
@@ -193,8 +206,11 @@ def drive(ports, strike: Strike, vdd):
     """Input levels that hold the state, and the net of each port.
 
     A latch (D GATE Q) is closed, with D at the other value. A C-element
-    (A B Q) has one input at the state and the moved input at the other
-    value, so the inputs disagree.
+    (A B Q) starts with both inputs at the state, where it has one stable
+    state, and its moved input takes the other value before the strike, so
+    the inputs disagree. It is not held by an operating point with the
+    inputs apart: a C-element with no keeper holds x only dynamically, and
+    its operating point would be no state at all.
     """
     names = {p.upper() for p in ports}
     held, other = (vdd, 0.0) if strike.state else (0.0, vdd)
@@ -207,14 +223,15 @@ def drive(ports, strike: Strike, vdd):
         if strike.moved not in ("A", "B"):
             raise BenchError(f"{strike.cell} is a C-element, so one of A and B must move, not {strike.moved}")
         steady = "A" if strike.moved == "B" else "B"
-        sources = (f"V{strike.moved.lower()} {strike.moved.lower()} 0 {other:g}\n"
+        change = f"PWL(0 {held:g} {INPUT_CHANGE:g} {held:g} {INPUT_CHANGE + INPUT_EDGE:g} {other:g})"
+        sources = (f"V{strike.moved.lower()} {strike.moved.lower()} 0 {change}\n"
                    f"V{steady.lower()} {steady.lower()} 0 {held:g}\n")
         return sources, {"A": "a", "B": "b", "Q": "q", "VDD": "vdd", "VSS": "0"}
     raise BenchError(f"{strike.cell} has ports {' '.join(ports)}, neither a latch's (D GATE Q VDD VSS) "
                      f"nor a C-element's (A B Q VDD VSS)")
 
 
-def strike_values(charge, polarity: int, pulse) -> str:
+def strike_values(charge, polarity: int, pulse, at=STRIKE) -> str:
     """ngspice's EXP values for a strike of this charge.
 
     With both delays equal, EXP gives i(t) = peak (exp(-t/fall) - exp(-t/rise)),
@@ -222,53 +239,53 @@ def strike_values(charge, polarity: int, pulse) -> str:
     current into the node.
     """
     peak = polarity * charge / (pulse.fall_s - pulse.rise_s)
-    return f"0 {peak:.9e} {STRIKE:g} {pulse.rise_s:g} {STRIKE:g} {pulse.fall_s:g}"
+    return f"0 {peak:.9e} {at:g} {pulse.rise_s:g} {at:g} {pulse.fall_s:g}"
 
 
 # names of the strike and sense sources of the first and second struck node
 SOURCES = ("", "2")
 
 
-def strike_source(node: str, polarity: int, pulse, charge, suffix="") -> str:
+def strike_source(node: str, polarity: int, pulse, charge, suffix="", at=STRIKE) -> str:
     """The double-exponential strike and its zero-volt sense source; alter sets the charge."""
-    return (f"Istrike{suffix} 0 strike{suffix} EXP({strike_values(charge, polarity, pulse)})\n"
+    return (f"Istrike{suffix} 0 strike{suffix} EXP({strike_values(charge, polarity, pulse, at)})\n"
             f"Vsense{suffix} strike{suffix} {node} 0\n")
 
 
 def step_command(charge, phase, index, strike: Strike, pulse) -> str:
     """Control lines for one transient and its status line."""
-    read = STRIKE + pulse.read_after_s
+    read = strike.at + pulse.read_after_s
     node, state = f"v(xcell.{strike.node})", f"v(xcell.{strike.state_node})"
     measures = [
-        f"meas tran delivered integ i(vsense) from={STRIKE - BEFORE:g} to={STRIKE + 1e-9:g}",
-        f"meas tran q_before find v(q) at={STRIKE - BEFORE:g}",
+        f"meas tran delivered integ i(vsense) from={strike.at - BEFORE:g} to={strike.at + 1e-9:g}",
+        f"meas tran q_before find v(q) at={strike.at - BEFORE:g}",
         f"meas tran q_early find v(q) at={read - SETTLE_SPAN:g}",
         f"meas tran q_late find v(q) at={read:g}",
-        f"meas tran state_before find {state} at={STRIKE - BEFORE:g}",
+        f"meas tran state_before find {state} at={strike.at - BEFORE:g}",
         f"meas tran state_early find {state} at={read - SETTLE_SPAN:g}",
         f"meas tran state_late find {state} at={read:g}",
-        f"meas tran node_before find {node} at={STRIKE - BEFORE:g}",
-        f"meas tran node_max max {node} from={STRIKE:g} to={read:g}",
-        f"meas tran node_min min {node} from={STRIKE:g} to={read:g}",
+        f"meas tran node_before find {node} at={strike.at - BEFORE:g}",
+        f"meas tran node_max max {node} from={strike.at:g} to={read:g}",
+        f"meas tran node_min min {node} from={strike.at:g} to={read:g}",
         f"meas tran node_late find {node} at={read:g}",
-        f"meas tran q_low min v(q) from=0 to={STRIKE:g}",
-        f"meas tran q_high max v(q) from=0 to={STRIKE:g}",
-        f"meas tran state_low min {state} from=0 to={STRIKE:g}",
-        f"meas tran state_high max {state} from=0 to={STRIKE:g}",
+        f"meas tran q_low min v(q) from=0 to={strike.at:g}",
+        f"meas tran q_high max v(q) from=0 to={strike.at:g}",
+        f"meas tran state_low min {state} from=0 to={strike.at:g}",
+        f"meas tran state_high max {state} from=0 to={strike.at:g}",
     ]
     keys = STEP_KEYS[3:]
-    alters = [f"alter @istrike[exp] = [ {strike_values(charge, strike.polarity, pulse)} ]"]
+    alters = [f"alter @istrike[exp] = [ {strike_values(charge, strike.polarity, pulse, strike.at)} ]"]
     if strike.partner:
         partner = f"v(xcell.{strike.partner})"
         measures += [
-            f"meas tran partner_delivered integ i(vsense2) from={STRIKE - BEFORE:g} to={STRIKE + 1e-9:g}",
-            f"meas tran partner_before find {partner} at={STRIKE - BEFORE:g}",
-            f"meas tran partner_max max {partner} from={STRIKE:g} to={read:g}",
-            f"meas tran partner_min min {partner} from={STRIKE:g} to={read:g}",
+            f"meas tran partner_delivered integ i(vsense2) from={strike.at - BEFORE:g} to={strike.at + 1e-9:g}",
+            f"meas tran partner_before find {partner} at={strike.at - BEFORE:g}",
+            f"meas tran partner_max max {partner} from={strike.at:g} to={read:g}",
+            f"meas tran partner_min min {partner} from={strike.at:g} to={read:g}",
             f"meas tran partner_late find {partner} at={read:g}",
         ]
         keys += PARTNER_KEYS
-        alters.append(f"alter @istrike2[exp] = [ {strike_values(charge, strike.partner_polarity, pulse)} ]")
+        alters.append(f"alter @istrike2[exp] = [ {strike_values(charge, strike.partner_polarity, pulse, strike.at)} ]")
     status = " ".join(f"{key}=$&{key}" for key in keys)
     return "\n".join([
         *alters,

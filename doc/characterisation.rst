@@ -49,9 +49,9 @@ D to Q, combinational    GATE high, D rises then falls                          
                                                                                  108 fF
 GATE to Q, rising_edge   D moved while GATE was low, then GATE rises; once for   as above
 (non_unate)              a rising and once for a falling Q
-internal power of Q      the supply's energy of those transients, from the start  as above
-                         of the input edge to the start of the next edge; a
-                         rising Q's load C V\ :sup:`2` is taken out
+internal power of Q      the supply's energy of those transients, from the       as above
+                         start of the input edge to the start of the next
+                         edge; a rising Q's load C V\ :sup:`2` is taken out
 setup_falling,           searches, below                                         18.6 and 1263 ps on D by
 hold_falling                                                                     18.6 and 1263 ps on GATE
 min_pulse_width of GATE  search, below                                           18.6 and 1263 ps
@@ -65,6 +65,48 @@ leakage                  static power from all sources in the six states of     
                          D, GATE and Q, each at its own operating point with
                          node sets on Q and the main state node
 =======================  ======================================================  ==========================
+
+C-elements
+----------
+
+aster_keeper/muller.py measures a 2-input C-element (ports A B Q) on the same
+bench, A on the driver of D and B on the driver of GATE. Q takes the inputs'
+value when they agree and holds while they disagree, so each edge of an input
+moves Q only with the other input at one level. Each arc is one transient per
+transition and load: both inputs start low, the other input rises (Q holds 0),
+the moving input rises (Q rises), the other input falls (Q holds 1) and the
+moving input falls (Q falls). The Liberty describes the cell with a
+``statetable`` over A and B and an internal node IQ, Q with ``state_function :
+"IQ"``, and gives each input two timing groups: Q's rise when the other input
+is high and Q low (``when : "B&!Q"`` for A), with its rise tables, and Q's fall
+when the other input is low and Q high (``when : "!B&Q"``), with its fall
+tables. There is no setup or hold.
+
+=======================  ======================================================  ==========================
+table                    what is simulated                                       grid
+=======================  ======================================================  ==========================
+A to Q and B to Q        the arc transient above                                 the latches' 5 by 5
+internal power of Q      the supply's energy of those edges, less a rising Q's   as above
+                         load C V\ :sup:`2`
+passive power of A, B    the input rises and falls with the other input low      the five transitions
+                         and Q low (``when : "!B&!Q"`` for A), which moves no
+                         output
+pin capacitance          charge over swing at 18.6 ps, the other input low and   the larger side state
+                         high
+leakage                  the six states that a C-element holds, each at its      one value per state
+                         operating point
+=======================  ======================================================  ==========================
+
+The Verilog model is a user-defined primitive with the C-element's table, so Q
+starts at x, as a cell with no reset does, with specify delays of each input's
+rise and fall of Q from the typical Liberty.
+
+aster_muller2_cascst_1 at the fastest grid point (18.6 ps, 1 fF; ``make lib``
+on 2026-12-19): A to Q 231.5 / 298.1 ps (rise / fall) and B to Q 238.7 / 292.0
+ps at typ_1p20V_25C, 374.9 / 463.4 and 385.6 / 455.1 ps at slow_1p08V_125C.
+signoff's ``logic``, ``liberty`` and ``arcs`` checks accept the statetable
+description at both corners (``signoff run signoff/aster.toml``, 2026-12-19).
+Its 17 jobs take 70 transients a corner.
 
 Constraints
 -----------
@@ -155,15 +197,15 @@ hold, D rise / fall               -12.2 / 20.1        -95.4 / -36.7     -21.0 / 
 
 The ST and cascode ST latches at the same points:
 
-================================  ====================  ====================  ====================  ====================
-figure (ps)                       aster_latch_st_1,     aster_latch_cascst_1, aster_latch_st_1,     aster_latch_cascst_1,
-                                  typ_1p20V_25C         typ_1p20V_25C         slow_1p08V_125C       slow_1p08V_125C
-================================  ====================  ====================  ====================  ====================
-D to Q, rise / fall               166.4 / 188.1         166.8 / 189.2         271.6 / 299.1         271.7 / 300.4
-GATE to Q, rise / fall            213.6 / 250.9         222.8 / 256.5         346.9 / 400.0         361.7 / 408.2
-setup, D rise / fall              71.9 / 89.9           61.3 / 37.0           124.1 / 148.2         104.0 / 60.5
-hold, D rise / fall               -56.0 / -52.4         -44.7 / -5.6          -94.8 / -84.2         -73.7 / -8.5
-================================  ====================  ====================  ====================  ====================
+================================  ======================  ======================  ======================  ======================
+figure (ps)                       aster_latch_st_1,       aster_latch_cascst_1,   aster_latch_st_1,       aster_latch_cascst_1,
+                                  typ_1p20V_25C           typ_1p20V_25C           slow_1p08V_125C         slow_1p08V_125C
+================================  ======================  ======================  ======================  ======================
+D to Q, rise / fall               166.4 / 188.1           166.8 / 189.2           271.6 / 299.1           271.7 / 300.4
+GATE to Q, rise / fall            213.6 / 250.9           222.8 / 256.5           346.9 / 400.0           361.7 / 408.2
+setup, D rise / fall              71.9 / 89.9             61.3 / 37.0             124.1 / 148.2           104.0 / 60.5
+hold, D rise / fall               -56.0 / -52.4           -44.7 / -5.6            -94.8 / -84.2           -73.7 / -8.5
+================================  ======================  ======================  ======================  ======================
 
 aster_latch_dice_1 at the same points: D to Q 130.0 / 124.6 ps (typical) and
 207.3 / 201.2 ps (slow), GATE to Q 178.8 / 187.6 and 284.8 / 301.5 ps, setup

@@ -219,9 +219,13 @@ the plan; this table says where the project stands.
        the first scan point fails on a correct bench.
      - the test expects a finite flip below the intact cell and below 1.5 times
        C_x times the trigger threshold.
-     - open: the C-element (plan:test:keeperless_celement). The bench already
-       holds C-elements (tests/test_qcrit.py,
-       test_celement_holds_while_its_inputs_disagree).
+     - covered: tests/test_celement.py,
+       test_keeperless_copy_flips_below_the_cell_and_the_hand_figure, on
+       tests/cases/muller_keeperless.spice: 13.13 fC against the intact cell's
+       25.67 fC on x and the hand figure of 14.52 fC. The C-element's held
+       state is written (both inputs at the state, then one moved), not an
+       operating point, because with the inputs apart a keeper-less copy has
+       no DC state to hold (doc/qcrit.rst).
    * - 15
      - Same-sign pulses on the kit latch's qint and qint_b pair push one node
        towards a flip and the other away.
@@ -311,6 +315,14 @@ Each was fixed at its cause.
        sets on Q and the cell's main state node for the stored value.
      - signoff's ``arcs`` leakage items of all three latches at both corners;
        tests/test_characterise.py, test_missing_or_garbled_leak_line_fails.
+
+   * - found here
+     - A storage node that is a port of the cell (Q of a test C-element) was
+       struck as xcell.Q, which inside the subcircuit is a new, empty node:
+       ngspice failed with "timestep too small" only because the node floated,
+       and a floating node with a path would have read as "no flip".
+     - The node check refuses a port as a storage node.
+     - tests/test_celement.py, test_port_is_no_strike_node.
 
 The ST and cascode ST latches
 -----------------------------

@@ -132,12 +132,22 @@ study/two_node_typ_1p20V_25C.md gives the distance between the drains that
 collect each pair's charges. A wider cell could move them further apart; this
 one keeps the 12 sites of the ST latch.
 
+aster_muller2_cascst_1 is 3.84 um by 7.56 um (29.03 um2, 0.94 times
+sg13g2_dlhq_1's). Its bottom half holds the input stacks and the stacked keeper,
+which share the gates A and B and the node x; its top half holds the Schmitt
+trigger, each of whose four stack devices is two parallel fingers, and the
+trigger's feedback pair. x crosses the middle rail in Metal2 at x = 3.48 and Q
+at x = 2.97; x also needs Metal2 inside the bottom half, since its four drains
+sit on different columns in the two rows. The top half's supply and Q columns
+contact only the outer part of their diffusion, so that the st1 and st2 links
+pass.
+
 Blocks that the generators share stand once in the column placer: a pair of
 NMOS and PMOS chains on the same columns (``chain_pair``), the gate span between
 them (``gate_span``), a drain strap (``drain_strap``) and Via1 on both pads of a
 column (``pads_to_metal2``). The three cells' GDS were compared by XOR before
 and after the shared blocks moved there, and are equal.
 
-``signoff run signoff/aster.toml`` on 2026-12-19 finds all four clean in DRC,
+``signoff run signoff/aster.toml`` on 2026-12-19 finds all five clean in DRC,
 LVS, extraction, LEF, originality and abutment, with each other and with
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1.

@@ -15,20 +15,32 @@ instantiated by the port names of its ``.subckt`` line, so the kit latch's order
 (Q D GATE VDD VSS) needs nothing special. The ports tell the bench the cell's
 kind: a latch has D GATE Q, a C-element A B Q.
 
-The held state is set up by the operating point, not written by a transient:
+A latch's held state is set up by the operating point, not written by a
+transient:
 
 =================  ==================================================================
-cell kind          inputs during the whole run
+cell kind          inputs
 =================  ==================================================================
 latch              GATE low (closed), D at the other value, so a flip cannot be
-                   undone through the input gate
-C-element          one input at the state, the moved input at the other value, so
-                   the inputs disagree; each input is moved in its own search
+                   undone through the input gate, for the whole run
+C-element          both inputs at the state at the operating point, where the cell
+                   has one stable state; the moved input takes the other value at
+                   0.1 ns (50 ps edge), so the inputs disagree, and the strike
+                   comes at 0.3 ns; each input is moved in its own search
 =================  ==================================================================
+
+A C-element is not held by an operating point with its inputs apart: without
+a keeper, x holds only dynamically while the inputs disagree, and its operating
+point would be no state at all (0.79 V on x in tests/cases/muller_keeperless.spice).
+The written state holds such a copy for the strike, as the plan's review
+expects (third round, finding 14), and tests/test_celement.py finds it flipping
+at 13.13 fC, below the intact cell's 25.67 fC on x and below the hand figure of
+14.52 fC (1.5 times the trigger's gate capacitance on x times VDD/2), on the
+schematics at typ_1p20V_25C (its printout under ``make test`` on 2026-12-19).
 
 Node sets on Q and the cell's main state node choose which of the two stable
 states the operating point finds; ngspice drops them once it has found it, so
-the state is a true DC solution. The transient then runs 2.07 ns:
+the state is a true DC solution. A latch's transient then runs 2.07 ns:
 
 =================  =====================================================================
 time               what the bench does
@@ -74,20 +86,24 @@ case R4), and tests/test_qcrit.py strikes such a node in
 tests/cases/stack_latch.spice. The storage nodes and the main state node of each
 cell are listed once, in aster_keeper/library.py:
 
-====================  ============================  ================  ====================
-cell                  storage nodes                 main state node   state node holds
-====================  ============================  ================  ====================
-aster_latch_ref_1     in1, nq, lo1                  nq                the complement of Q
-aster_latch_st_1      in1, nq, lo1, st1, st2        nq                the complement of Q
-aster_latch_cascst_1  in1, nq, st1, st2, fb1, fb2   nq                the complement of Q
-aster_latch_dice_1    x1, x2, x3, x4                x4                the complement of Q
-sg13g2_dlhq_1         qint, qint_b                  qint_b            the complement of Q
-====================  ============================  ================  ====================
+========================  ==============================  =================  ====================
+cell                      storage nodes                   main state node    state node holds
+========================  ==============================  =================  ====================
+aster_latch_ref_1         in1, nq, lo1                    nq                 the complement of Q
+aster_latch_st_1          in1, nq, lo1, st1, st2          nq                 the complement of Q
+aster_latch_cascst_1      in1, nq, st1, st2, fb1, fb2     nq                 the complement of Q
+aster_latch_dice_1        x1, x2, x3, x4                  x4                 the complement of Q
+aster_muller2_cascst_1    x, st1, st2, k1, k2             x                  the complement of Q
+sg13g2_dlhq_1             qint, qint_b                    qint_b             the complement of Q
+========================  ==============================  =================  ====================
 
 st1 and st2 are the Schmitt trigger's stack nodes, fb1 and fb2 the stack nodes
 of the cascode ST latch's clocked feedback inverter. Each is a diffusion that
 two stacked devices share, so a strike can reach it; fb1 and fb2 have no
-contact, and the extracted netlist still names them on the devices' lines. The
+contact, and the extracted netlist still names them on the devices' lines. k1
+and k2 are the inner nodes of the C-element's stacked keeper; its input stacks'
+inner nodes p1 and n1 hold no state, since both of their devices are gated by
+the inputs. The
 DICE latch's storage nodes are its four interlocked nodes; its input inverter's
 output db is no storage node, since the write gates that it drives are off
 while the latch holds. Its operating point gets node sets on all four nodes
@@ -130,6 +146,8 @@ a number.
   replays the search from the printed steps).
 * A confirmation that does not hold.
 * A cell that does not hold the state before the strike (above).
+* A storage node that is a port of the cell: inside the subcircuit a port has
+  its outer net's name, so the strike would reach a new, empty node.
 
 The least value over nodes, polarities and states is the cell's critical charge.
 "No flip up to 200 fC" sorts above every finite value, and where a number is

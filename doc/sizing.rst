@@ -179,6 +179,48 @@ four write gates with the models' multiplier and finds that a 2 ns write still
 turns the cell over at 0.277 times their width, and not at 0.261, for both
 values (slow_1p08V_125C; its printout under ``make test`` on 2026-12-19).
 
-The schematics are cells/aster_latch_st_1.spice, cells/aster_latch_cascst_1.spice
-and cells/aster_latch_dice_1.spice; each generator reads the same sizes from
+aster_muller2_cascst_1
+----------------------
+
+The 2-input C-element of the plan's cell table: series stacks set the state
+node x (x falls when A and B are both high, rises when both are low), a
+six-transistor Schmitt trigger drives Q from x, so Q = C(A, B), and a stacked
+keeper holds x while A and B disagree. The keeper's pull-up is a Q-gated PMOS
+in series with A and B PMOS in parallel, its pull-down the mirror; k1 and k2
+are their inner nodes.
+
+======  ======  ====================  ============  ======================
+device  kind    drain, gate, source   W (um)        role
+======  ======  ====================  ============  ======================
+MP0     pmos    p1, A, VDD            0.74          pull-up stack
+MP1     pmos    x, B, p1              0.74          pull-up stack
+MN0     nmos    x, A, n1              0.50          pull-down stack
+MN1     nmos    n1, B, VSS            0.50          pull-down stack
+MP2     pmos    k1, Q, VDD            0.74          keeper pull-up
+MP3     pmos    x, A, k1              0.74          keeper pull-up
+MP4     pmos    x, B, k1              0.74          keeper pull-up
+MN2     nmos    x, A, k2              0.50          keeper pull-down
+MN3     nmos    x, B, k2              0.50          keeper pull-down
+MN4     nmos    k2, Q, VSS            0.50          keeper pull-down
+MP5     pmos    st1, x, VDD           2 x 1.12      trigger, stack
+MP6     pmos    Q, x, st1             2 x 1.12      trigger, stack
+MN5     nmos    Q, x, st2             2 x 0.74      trigger, stack
+MN6     nmos    st2, x, VSS           2 x 0.74      trigger, stack
+MP7     pmos    VSS, Q, st1           0.74          trigger, feedback
+MN7     nmos    VDD, Q, st2           0.50          trigger, feedback
+======  ======  ====================  ============  ======================
+
+The input stacks and the keeper take the base sizes. The trigger drives Q, so
+its stack devices have twice the output inverter's width of sg13g2_dlhq_1
+(NMOS 0.74 um, PMOS 1.12 um, each drawn as two devices): two of them in series
+drive Q as that inverter does, which gives the cell the _1 drive. The keeper
+never fights a stack that has both inputs agreeing, because then both of its
+A and B devices on the opposing side are off, so it needs no weak sizing:
+tests/test_celement.py runs the schematic at slow_1p08V_125C through both
+agreements and both disagreements and finds x within 0.003 V of its rail and Q
+within 0.001 V of its value 0.9 ns after every input edge (its printout under
+``make test`` on 2026-12-19).
+
+The schematics are cells/aster_latch_st_1.spice, cells/aster_latch_cascst_1.spice,
+cells/aster_latch_dice_1.spice and cells/aster_muller2_cascst_1.spice; each generator reads the same sizes from
 its SIZES table, and LVS holds the two together.

@@ -21,7 +21,7 @@ def signoff_run(folder, figure, printed):
 
 def printed(figure, flipped, first):
     return {"qcrit_fC": figure, "qcrit_flipped": flipped, "qcrit_node_index": 0, "qcrit_polarity": -1,
-            "qcrit_state": 1, "qcrit_first_point": first, "qcrit_simulations": 151}
+            "qcrit_state": 1, "qcrit_first_point": first, "qcrit_moved_input": 0, "qcrit_simulations": 151}
 
 
 @pytest.mark.parametrize("figure, flipped, first, outcome, text", [
@@ -41,6 +41,8 @@ def test_each_outcome_reaches_the_table(tmp_path, figure, flipped, first, outcom
     ({"qcrit_first_point": None}, "lacks qcrit_first_point"),
     ({"qcrit_flipped": 0, "qcrit_first_point": 1}, "name no outcome"),
     ({"qcrit_first_point": 2}, "name no outcome"),
+    ({"qcrit_moved_input": 3}, "names no input"),
+    ({"qcrit_moved_input": None}, "lacks qcrit_moved_input"),
     ({"qcrit_fC": 11.6}, "printed 11.6 fC"),
 ])
 def test_garbled_bench_log_fails(tmp_path, change, message):
@@ -94,5 +96,5 @@ def test_table_gives_ratios_on_the_same_netlist():
     areas = {"aster_latch_ref_1": 36.288, "aster_latch_st_1": 43.5456}
     text = study.table("typ_1p20V_25C", rows, spacings, areas, ["a run"])
     print(text)
-    assert "| aster_latch_st_1 | schematic | 23.42 | in1 | - | 1 | 0.200 | 43.55 | 2.00 | 1.20 |" in text
-    assert "| aster_latch_st_1 | extracted | 17.34 | in1 | - | 1 | 0.200 | 43.55 | 1.50 | 1.20 |" in text
+    assert "| aster_latch_st_1 | schematic | 23.42 | in1 | - | 1 | - | 0.200 | 43.55 | 2.00 | 1.20 |" in text
+    assert "| aster_latch_st_1 | extracted | 17.34 | in1 | - | 1 | - | 0.200 | 43.55 | 1.50 | 1.20 |" in text

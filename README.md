@@ -15,9 +15,10 @@ sg13g2_dlhq_1.
 | aster_latch_st_1 | ST latch: the reference latch with I1 replaced by a six-transistor Schmitt trigger | D GATE Q | 5.76 um by 7.56 um | 1.41 | 15.56 / 12.54 fC |
 | aster_latch_cascst_1 | cascode ST latch: the ST latch with a clocked, stacked inverter as its feedback | D GATE Q | 4.32 um by 7.56 um | 1.06 | 16.17 / 13.19 fC |
 | aster_latch_dice_1 | DICE latch: four interlocked nodes, written through clocked transmission gates from D and its complement | D GATE Q | 5.76 um by 7.56 um | 1.41 | no flip up to 200 fC from one node, at both corners |
+| aster_muller2_cascst_1 | 2-input Muller C-element: series stacks set x, a Schmitt trigger drives Q, a stacked keeper holds x while A and B disagree | A B Q | 3.84 um by 7.56 um | 0.94 | 23.58 / 19.08 fC |
 
 sg13g2_dlhq_1, measured the same way, gives 8.82 / 7.07 fC. The critical charges of the
-library's cells are from the benches qcrit_ref, qcrit_st, qcrit_cascst and qcrit_dice of
+library's cells are from the benches qcrit_ref, qcrit_st, qcrit_cascst, qcrit_dice and qcrit_celement of
 `signoff run signoff/aster.toml` on 2026-12-19, those of sg13g2_dlhq_1 from `make study` the
 same day; the sizes are from `make study`. study/ holds the tables, with each cell's critical
 charge and area over aster_latch_ref_1's, the DICE copy with one cross-coupling cut (a fault
@@ -31,11 +32,15 @@ aster_latch_dice_1 and sg13g2_dlhq_1.
 | aster_latch_cascst_1 | 222.8 / 256.5 ps | 61.3 / 37.0 ps |
 | aster_latch_dice_1 | 178.8 / 187.6 ps | 59.6 / 14.2 ps |
 
+| cell | A to Q, rise / fall | B to Q, rise / fall |
+| --- | --- | --- |
+| aster_muller2_cascst_1 | 231.5 / 298.1 ps | 238.7 / 292.0 ps |
+
 These are typ_1p20V_25C figures of lib/aster_typ_1p20V_25C.lib (`make lib` on 2026-12-19) at
 18.6 ps input transition and 1 fF load; doc/characterisation.rst has both corners.
 
-The rest of the plan (SEM latches, C-elements, the mutex, the flip-flop, the _2 drives and
-the block) is listed in signoff/pending until it is built.
+The rest of the plan (SEM latches, the plain and asymmetric C-elements, the mutex, the
+flip-flop, the _2 drives and the block) is listed in signoff/pending until it is built.
 
 ## Setting up and running
 
@@ -67,7 +72,7 @@ because this machine's default is sky130A; the Makefile sets it for you.
 | schematic and CDL | cells/NAME.spice, written by hand |
 | layout | build/gds/NAME.gds, from aster_keeper/layout/NAME.py (`make gds`; never committed) |
 | LEF | lef/NAME.lef, lef/aster_site.lef |
-| Liberty | lib/aster_typ_1p20V_25C.lib, lib/aster_slow_1p08V_125C.lib |
+| Liberty | lib/aster_typ_1p20V_25C.lib, lib/aster_slow_1p08V_125C.lib (the C-element by a statetable) |
 | Verilog | verilog/NAME.v |
 
 ## Tools you need
