@@ -171,14 +171,19 @@ def command_verilog(args):
 
 
 def command_report(args):
-    from aster_keeper import characterise, report, spec, study
+    from aster_keeper import characterise, report, spec, study, verilog
+    library_text = Path(args.lib).read_text()
+    cells = args.cells or list(library.CELLS)
+    others = [name for name in cells if verilog.is_celement(library_text, name)]
+    if others:
+        print(f"report: {', '.join(others)} left out: the report compares latches with {library.KIT_LATCH}", flush=True)
     netlist = study.netlist_path(library.KIT_LATCH, "extracted")
     corner = spec.corner(args.corner)
     print(f"report: {library.KIT_LATCH} at {args.corner}, at the report's points", flush=True)
     results = characterise.measure(netlist, library.KIT_LATCH, corner, Path("build/sim/report") / args.corner,
                                    workers=args.workers, job_list=characterise.point_jobs(report.POINTS))
     text = report.characterisation_report(args.corner, Path(args.lib), report.measured_figures(results),
-                                          args.cells or list(library.CELLS),
+                                          [name for name in cells if name not in others],
                                           [f"{args.lib}: `make lib`", f"sg13g2_dlhq_1, project's characteriser: "
                                            "`make report`, on the kit latch's netlist from `signoff extract`",
                                            f"kit's Liberty: sg13g2_stdcell_{args.corner}.lib of the kit"])

@@ -1,13 +1,14 @@
 """Critical-charge bench and search.
 
 For one cell, one storage node, one polarity and one held state, the
-bench sets the held state up by an operating point: a latch closed (GATE
-low) with D at the other value, or a C-element with one input at the
-state and the other moved away from it, so that the inputs disagree.
-Node sets on Q and the cell's main state node choose which of the two
-stable states the operating point finds. The transient then starts in
-that state, strikes the node with a double exponential current and reads
-Q and the state node after the pulse. The cell has flipped when Q and
+bench sets the held state up and strikes it. A latch is held by an
+operating point: closed (GATE low), with D at the other value, and node
+sets on Q and the cell's main state node choosing which of its two
+stable states the operating point finds. A C-element starts with both
+inputs at the state, where it has one stable state, and one input then
+moves away, so that the inputs disagree before the strike. The transient
+strikes the node with a double exponential current and reads Q and the
+state node after the pulse. The cell has flipped when Q and
 the state node have both crossed VDD/2 and stay there, whatever node was
 struck, so a stack node that recovers after flipping the cell still
 counts.

@@ -58,6 +58,14 @@ whole run                                             1131        2115
                                                       (18.9 min)
 ====================================================  ==========  ===========
 
+With all five cells, ``bash .ci/run`` on a fresh clone of commit 6df2429 on
+this machine's eight cores (2026-12-19) took 167 s to its views stage, then
+views 125 s wall and 844 CPU seconds, ``signoff run`` 252 s and 1,888, and
+``make study`` 335 s and 1,997; its ``make report`` stopped on the C-element,
+which the report now leaves out (it compares latches with sg13g2_dlhq_1). The
+stages that ran took about 4,900 CPU seconds, about 41 minutes on two cores;
+that run was not repeated on two cores.
+
 Cost of one search and one characterisation
 -------------------------------------------
 

@@ -55,7 +55,7 @@ because this machine's default is sky130A; the Makefile sets it for you.
 
 | target | does |
 | --- | --- |
-| `make study` | the main job: GDS, LEF, extraction, the size report and the critical-charge tables in study/ |
+| `make study` | the main job: GDS, LEF, extraction, the size report, the critical-charge tables with the DICE fault copy, and the two-node strikes, in study/ |
 | `make test` | pytest |
 | `make cells` | GDS into build/gds and LEF into build/lef |
 | `make lef` | rewrites the committed lef/ from the GDS |
