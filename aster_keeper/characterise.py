@@ -521,9 +521,6 @@ def run_job(job, netlist, cell, corner, folder, header_file=None):
     name = "_".join(str(part) for part in job)
     bench = Bench(netlist, cell, corner, Path(folder) / name, header_file)
     try:
-        if job[0].startswith("celement"):
-            from aster_keeper import muller
-            return muller.run_job(job, name, bench, cell, corner)
         return _run_job(job, name, bench, cell, corner)
     except (CharacteriseError, waves.MeasureError, SimulationError) as error:
         raise CharacteriseError(f"{cell} at {corner.name}, job {name}: {error}") from error
@@ -532,9 +529,12 @@ def run_job(job, netlist, cell, corner, folder, header_file=None):
 
 
 def _run_job(job, name, bench, cell, corner):
-    """The measurement that a job names."""
+    """The measurement that a job names; a C-element's jobs are aster_keeper.muller's."""
     kind = job[0]
-    if kind == "combinational":
+    if kind.startswith("celement"):
+        from aster_keeper import muller
+        result = muller.measure_job(job, bench)
+    elif kind == "combinational":
         result = {load: combinational(bench, job[1], load) for load in job[2:] or LOADS}
     elif kind == "clocked":
         result = {load: clocked(bench, job[1], load) for load in job[2:] or LOADS}

@@ -121,7 +121,7 @@ def jobs():
     return found + [("celement_inputs",), ("celement_leakage",)]
 
 
-def run_job(job, name, bench, cell, corner):
+def measure_job(job, bench):
     """The measurement that a C-element job names."""
     kind = job[0]
     if kind == "celement_arc":
@@ -134,8 +134,7 @@ def run_job(job, name, bench, cell, corner):
         result = leakage(bench)
     else:
         raise CharacteriseError(f"unknown job {job}")
-    print(f"  {cell} {corner.name}: {name} done in {bench.count} transients", flush=True)
-    return job, result, bench.count
+    return result
 
 
 def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":

@@ -55,7 +55,7 @@ rows: the VDD strap of its NMOS runs up over its PMOS gate, and the VSS
 strap of its PMOS runs down past the end of the NMOS row.
 """
 
-from aster_keeper.layout.columns import HalfRow, assemble
+from aster_keeper.layout.columns import HalfRow, assemble, nmos_top, pmos_bottom
 from aster_keeper.layout import template as tp
 
 NAME = "aster_latch_cascst_1"
@@ -96,14 +96,6 @@ NQ_Y = 1.86             # nq track in the top half
 ST1_Y = 2.26            # st1 link
 
 
-def n_top(width):
-    return tp.NMOS_BOTTOM + width
-
-
-def p_bottom(width):
-    return tp.PMOS_TOP - width
-
-
 def bottom_half():
     half = HalfRow()
     # GATE buffer: clk | clkb | supply | GATE | clkb
@@ -113,8 +105,8 @@ def bottom_half():
     feedback_n, feedback_p = half.chain_pair(terminals, gates, SIZES["feedback_n"], SIZES["feedback_p"], bare=(1,))
     # T1: in1 | clk, clkb | D, wider; in1 is contacted by the inverter's chain
     input_n, input_p = half.chain_pair([IN1_X, D_X], [T1_X], SIZES["input_n"], SIZES["input_p"], bare=(0,))
-    clock_top, clock_bottom = n_top(SIZES["clock_n"]), p_bottom(SIZES["clock_p"])
-    feedback_top, feedback_bottom = n_top(SIZES["feedback_n"]), p_bottom(SIZES["feedback_p"])
+    clock_top, clock_bottom = nmos_top(SIZES["clock_n"]), pmos_bottom(SIZES["clock_p"])
+    feedback_top, feedback_bottom = nmos_top(SIZES["feedback_n"]), pmos_bottom(SIZES["feedback_p"])
 
     # supplies
     for pad in (buffer_n[1], buffer_p[1], feedback_n[0], feedback_p[0]):
@@ -142,13 +134,13 @@ def bottom_half():
     half.metal1_vertical(CLKB_X, HIGH_Y - 0.13, buffer_p[2][3])
     half.poly_horizontal(CLKB_Y, CLKB_X, T1_X)
     half.poly_vertical(CLOCK_X, feedback_top, CLKB_Y)
-    half.poly_vertical(T1_X, CLKB_Y, p_bottom(SIZES["input_p"]))
+    half.poly_vertical(T1_X, CLKB_Y, pmos_bottom(SIZES["input_p"]))
 
     # clk: clocked inverter PMOS gate and T1 NMOS gate
     half.poly_vertical(CLOCK_X, HIGH_Y, feedback_bottom)
     half.poly_contact(CLOCK_X, HIGH_Y)
     half.metal1_vertical(CLOCK_X, CLK_Y - 0.08, HIGH_Y + 0.13)
-    half.poly_vertical(T1_X, n_top(SIZES["input_n"]), T1_CONTACT_Y)
+    half.poly_vertical(T1_X, nmos_top(SIZES["input_n"]), T1_CONTACT_Y)
     half.poly_contact(T1_X, T1_CONTACT_Y)
     half.metal1_vertical(T1_X, T1_CONTACT_Y - 0.13, CLK_Y + 0.08)
 
@@ -181,7 +173,7 @@ def top_half():
     # trigger stacks and I3: nq | in1 | st2, st1 | in1 | supply | nq | Q
     stack_n, stack_p = half.chain_pair([NQ_X, ST_X, TRIGGER_RAIL_X], [UPPER_X, LOWER_X], SIZES["trigger_n"], SIZES["trigger_p"])
     output_n, output_p = half.chain_pair([TRIGGER_RAIL_X, Q_X], [OUTPUT_X], SIZES["output_n"], SIZES["output_p"], bare=(0,))
-    stack_top, stack_bottom = n_top(SIZES["trigger_n"]), p_bottom(SIZES["trigger_p"])
+    stack_top, stack_bottom = nmos_top(SIZES["trigger_n"]), pmos_bottom(SIZES["trigger_p"])
 
     # supplies
     half.rail_strap(stack_n[2])
@@ -217,7 +209,7 @@ def top_half():
     half.metal1_horizontal(NQ_Y, PAIR_ST1_X, OUTPUT_X)
 
     # nq: I3 gate
-    half.poly_vertical(OUTPUT_X, n_top(SIZES["output_n"]), p_bottom(SIZES["output_p"]))
+    half.poly_vertical(OUTPUT_X, nmos_top(SIZES["output_n"]), pmos_bottom(SIZES["output_p"]))
     half.poly_contact(OUTPUT_X, NQ_Y)
 
     # nq: feedback gates, joined in GatPoly between the rows

@@ -77,7 +77,7 @@ the PMOS row; where a contact would crowd a node's Metal1 or the next
 gate, it moves along its GatPoly, off the gate column.
 """
 
-from aster_keeper.layout.columns import NMOS_VIA_Y, HalfRow, assemble, cell_y
+from aster_keeper.layout.columns import NMOS_VIA_Y, HalfRow, assemble, cell_y, nmos_top, pmos_bottom
 from aster_keeper.layout import template as tp
 
 NAME = "aster_latch_dice_1"
@@ -137,14 +137,6 @@ GATE_PIN_X = 0.96
 Q_PIN_X = 4.80
 
 
-def n_top(width):
-    return tp.NMOS_BOTTOM + width
-
-
-def p_bottom(width):
-    return tp.PMOS_TOP - width
-
-
 def extend_up(half, pad, y):
     """Metal1 from an NMOS terminal pad up to y."""
     half.metal1(pad[0], pad[3], pad[2], y)
@@ -166,7 +158,7 @@ def bottom_half():
     write3_n, write3_p = half.chain_pair([NODE_X[2], D_RIGHT_X], [WRITE_X[2]], n_width, p_width)
     # w4 and the input inverter: x4 | w4 | db | D | supply
     last_n, last_p = half.chain_pair([NODE_X[3], DB_RIGHT_X, INPUT_RAIL_X], [WRITE_X[3], INPUT_GATE_X], n_width, p_width)
-    top, bottom = n_top(n_width), p_bottom(p_width)
+    top, bottom = nmos_top(n_width), pmos_bottom(p_width)
 
     # supplies
     for pad in (buffer_n[0], buffer_p[0], last_n[2], last_p[2]):
@@ -230,7 +222,7 @@ def top_half():
     right_n, right_p = half.chain_pair([NODE_X[2], RING_RAIL_X[1], NODE_X[3]], [gates[2], gates[3]], n_width, p_width)
     # output inverter: Q | x4 | supply
     output_n, output_p = half.chain_pair([Q_X, OUTPUT_RAIL_X], [OUTPUT_GATE_X], SIZES["output_n"], SIZES["output_p"])
-    top, bottom = n_top(n_width), p_bottom(p_width)
+    top, bottom = nmos_top(n_width), pmos_bottom(p_width)
     track = half.rules.metal1_width / 2
 
     # supplies
@@ -243,7 +235,7 @@ def top_half():
         half.pads_to_metal2(x)
 
     # GATE: continuous gate, pin bar over the Via1 track beside it
-    half.poly_vertical(GATE_X, n_top(SIZES["clock_n"]), p_bottom(SIZES["clock_p"]))
+    half.poly_vertical(GATE_X, nmos_top(SIZES["clock_n"]), pmos_bottom(SIZES["clock_p"]))
     half.poly_contact(GATE_X, GATE_Y, pad="h")
     half.metal1_horizontal(GATE_Y, GATE_X, GATE_PIN_X)
     half.pin("GATE", GATE_PIN_X - 0.105, 1.10, GATE_PIN_X + 0.105, 2.26)
@@ -251,7 +243,7 @@ def top_half():
     # x4: GatPoly from x1's pull-up gate to x3's pull-down gate and the output gate
     half.poly_vertical(gates[0], X4_LINE_Y, bottom)
     half.poly_vertical(gates[2], top, X4_LINE_Y)
-    half.poly_vertical(OUTPUT_GATE_X, n_top(SIZES["output_n"]), p_bottom(SIZES["output_p"]))
+    half.poly_vertical(OUTPUT_GATE_X, nmos_top(SIZES["output_n"]), pmos_bottom(SIZES["output_p"]))
     half.poly_horizontal(X4_LINE_Y, gates[0], OUTPUT_GATE_X)
     half.poly_contact(NODE_X[3], X4_LINE_Y)
     extend_up(half, right_n[2], X4_LINE_Y + 0.13)

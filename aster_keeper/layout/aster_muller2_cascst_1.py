@@ -67,7 +67,7 @@ Q drains are joined only through the Q Metal2. The four x gates join
 in GatPoly below the pin and are contacted over the right st column.
 """
 
-from aster_keeper.layout.columns import NMOS_VIA_Y, PMOS_VIA_Y, HalfRow, assemble, cell_y
+from aster_keeper.layout.columns import NMOS_VIA_Y, PMOS_VIA_Y, HalfRow, assemble, cell_y, nmos_top, pmos_bottom
 from aster_keeper.layout import template as tp
 
 NAME = "aster_muller2_cascst_1"
@@ -115,14 +115,6 @@ SHORT_N = 0.50
 SHORT_P = 0.78
 
 
-def n_top(width):
-    return tp.NMOS_BOTTOM + width
-
-
-def p_bottom(width):
-    return tp.PMOS_TOP - width
-
-
 def rise(half, pad, y):
     """Metal1 from an NMOS terminal pad up to a track at y."""
     half.metal1(pad[0], pad[1], pad[2], y + half.rules.metal1_width / 2)
@@ -148,7 +140,7 @@ def bottom_half():
     nmos = half.chain("n", t, gates, SIZES["stack_n"], bare=(1,))
     # PMOS: k1 | A | x | B | k1 | Q | VDD | A | p1 | B | x
     pmos = half.chain("p", t, gates, SIZES["stack_p"], bare=(4,))
-    top, bottom = n_top(SIZES["stack_n"]), p_bottom(SIZES["stack_p"])
+    top, bottom = nmos_top(SIZES["stack_n"]), pmos_bottom(SIZES["stack_p"])
     track = half.rules.metal1_width / 2
 
     # supplies
@@ -205,7 +197,7 @@ def top_half():
     # feedback pair on the left st column, one column apart: VDD | Q | st2 and VSS | Q | st1
     pair_n = half.chain("n", [PAIR_VDD_X, t[0]], [PAIR_GATE_X], SIZES["feedback_n"], bare=(1,))
     pair_p = half.chain("p", [PAIR_VSS_X, t[0]], [PAIR_VDD_X], SIZES["feedback_p"], bare=(1,))
-    stack_top, stack_bottom = n_top(SIZES["trigger_n"]), p_bottom(SIZES["trigger_p"])
+    stack_top, stack_bottom = nmos_top(SIZES["trigger_n"]), pmos_bottom(SIZES["trigger_p"])
     track = half.rules.metal1_width / 2
     land = half.rules.contact_size / 2 + half.rules.contact_poly_enclosure
 
@@ -237,8 +229,8 @@ def top_half():
     half.pin("Q", t[0] - 0.13, PIN_Y - 0.105, Q_X + 0.145, PIN_Y + 0.105)
 
     # Q: feedback gates, one GatPoly block from the PMOS gate to the contact
-    half.poly_vertical(PAIR_GATE_X, n_top(SIZES["feedback_n"]), PIN_Y)
-    half.poly_vertical(PAIR_VDD_X, PIN_Y, p_bottom(SIZES["feedback_p"]))
+    half.poly_vertical(PAIR_GATE_X, nmos_top(SIZES["feedback_n"]), PIN_Y)
+    half.poly_vertical(PAIR_VDD_X, PIN_Y, pmos_bottom(SIZES["feedback_p"]))
     half.poly_horizontal(PIN_Y, PAIR_VDD_X, t[0], width=2 * land)
 
     # x: four gates joined below the pin, contact and Via1 over the right st column

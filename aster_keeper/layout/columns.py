@@ -76,14 +76,14 @@ class HalfRow:
     def device_rows(self, kind, width):
         """Diffusion y range of an NMOS or PMOS of this width."""
         if kind == "n":
-            return tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + width
+            return tp.NMOS_BOTTOM, nmos_top(width)
         if kind == "p":
-            return tp.PMOS_TOP - width, tp.PMOS_TOP
+            return pmos_bottom(width), tp.PMOS_TOP
         raise tp.TemplateError(f"device kind {kind!r} is neither 'n' nor 'p'")
 
     def gate_span(self, n_width, p_width):
         """y range between an NMOS and a PMOS of these widths, where their common gate runs."""
-        return self.device_rows("n", n_width)[1], self.device_rows("p", p_width)[0]
+        return nmos_top(n_width), pmos_bottom(p_width)
 
     def chain_pair(self, terminals, gates, n_width, p_width, bare=()):
         """An NMOS chain and a PMOS chain on the same columns; returns both lists of pads."""
@@ -185,6 +185,16 @@ class HalfRow:
         """A signal pin: Metal1 drawing, pin shape and label."""
         self.metal1(x0, y0, x1, y1)
         self.pins.append((name, (x0, y0, x1, y1)))
+
+
+def nmos_top(width):
+    """Top of an NMOS row of this width, in half-row coordinates."""
+    return tp.NMOS_BOTTOM + width
+
+
+def pmos_bottom(width):
+    """Bottom of a PMOS row of this width, in half-row coordinates."""
+    return tp.PMOS_TOP - width
 
 
 def cell_y(y):
