@@ -7,15 +7,18 @@ PY := $(VENV)/bin/python
 STUDIED_CELLS := aster_latch_ref_1 aster_latch_st_1 aster_latch_cascst_1 aster_latch_dice_1 aster_muller2_cascst_1
 CELLS := $(STUDIED_CELLS) aster_muller2_asym_1
 KIT_LATCH := sg13g2_dlhq_1
+# latches whose critical charge the study also measures with the state written by their inputs
+WRITTEN_CELLS := $(KIT_LATCH) aster_latch_ref_1 aster_latch_st_1 aster_latch_cascst_1 aster_latch_dice_1
 # cells whose sensitive pairs the two-node study strikes
 PAIR_CELLS := $(KIT_LATCH) aster_latch_dice_1
 # cells whose extracted critical charge is read from signoff's run instead of run again
 STUDY_SIGNOFF_CELLS ?=
 MADE_BY ?= make study
+MADE_BY_WRITTEN ?= make written
 export PDK := ihp-sg13g2
 
 .PHONY: setup gds lef build-lef extract cells build-lib lib build-verilog verilog views report study test signoff clean \
-	block block-check block-picture gate-level handshake
+	block block-check block-picture gate-level handshake handshake-paths written
 
 setup: $(VENV)/installed
 
@@ -78,6 +81,12 @@ study: cells extract
 	$(PY) -m aster_keeper qcrit-tables --gds build/gds --made-by "$(MADE_BY)" --signoff-cells $(STUDY_SIGNOFF_CELLS)
 	$(PY) -m aster_keeper pair-tables $(PAIR_CELLS) --gds build/gds --made-by "$(MADE_BY)"
 
+# the latches' critical charge with the state written by D and GATE, against the operating point's of
+# `make study` (run it first), into study/qcrit_written.md
+written: cells extract
+	$(PY) -m aster_keeper qcrit $(WRITTEN_CELLS) --netlist schematic extracted --corner all --written
+	$(PY) -m aster_keeper qcrit-written-table $(WRITTEN_CELLS) --made-by "$(MADE_BY_WRITTEN)"
+
 # the Muller-pipeline block: ORFS on the committed LEF and Liberty and the built GDS, into build/block
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
@@ -105,6 +114,11 @@ block-picture: setup
 # the output request after the slowest data, and each latch's setup, on the routed block at both corners
 handshake: setup
 	$(PY) -m aster_keeper handshake --netlist $(BLOCK)/6_final.v --spef $(BLOCK)/6_final.spef
+
+# the handshake's two paths stage by stage at typ_1p20V_25C, into the committed report, and their Liberty sums
+handshake-paths: setup
+	$(PY) -m aster_keeper.path_sum --netlist $(BLOCK)/6_final.v --spef $(BLOCK)/6_final.spef \
+		--out tests/cases/handshake_paths_typ_1p20V_25C.txt
 
 # the gate-level bench on the source and the routed netlist
 gate-level: setup

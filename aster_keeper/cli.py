@@ -38,7 +38,7 @@ def command_qcrit(args):
     for netlist in args.netlist:
         for corner in corners:
             for name in args.cells:
-                study.measure(name, netlist, corner, Path(args.out), args.workers)
+                study.measure(name, netlist, corner, Path(args.out), args.workers, written=args.written)
 
 
 def command_qcrit_fault(args):
@@ -98,6 +98,19 @@ def command_qcrit_tables(args):
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
         print(text, flush=True)
+
+
+def command_written_table(args):
+    from aster_keeper import spec, study
+    corners = [c.name for c in spec.corners()]
+    rows = study.written_rows(Path(args.out), args.cells, corners)
+    text = study.written_table(rows, [
+        "operating-point rows: the results of `make study` saved in build/qcrit, from the same tree",
+        f"written rows: `aster-keeper qcrit --written` ({args.made_by})"])
+    target = Path(args.study) / "qcrit_written.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(text, flush=True)
 
 
 def command_pairs(args):
@@ -248,7 +261,16 @@ def main(argv=None):
     qcrit_parser.add_argument("--corner", default="all")
     qcrit_parser.add_argument("--out", default="build/qcrit")
     qcrit_parser.add_argument("--workers", type=int, default=None)
+    qcrit_parser.add_argument("--written", action="store_true",
+                              help="a latch's state written through D and GATE, not held by an operating point")
     qcrit_parser.set_defaults(run=command_qcrit)
+    written_parser = sub.add_parser("qcrit-written-table", help="write the table of written against "
+                                    "operating-point critical charges of latches")
+    written_parser.add_argument("cells", nargs="+")
+    written_parser.add_argument("--out", default="build/qcrit")
+    written_parser.add_argument("--study", default="study")
+    written_parser.add_argument("--made-by", default="make written")
+    written_parser.set_defaults(run=command_written_table)
     fault_parser = sub.add_parser("qcrit-fault", help="critical-charge searches of the study's fault copies")
     fault_parser.add_argument("--corner", default="all")
     fault_parser.add_argument("--out", default="build/qcrit")

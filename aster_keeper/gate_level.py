@@ -28,7 +28,7 @@ TOP = "muller_pipeline"
 FIGURES = ("tokens_sent", "tokens_passed", "asym_steps_passed", "spare_steps_passed")
 # the bench's sequence: tokens sent, steps of the asymmetric C-element and of the spare latch chain
 TOKENS = 16
-ASYM_STEPS = 4
+ASYM_STEPS = 7
 SPARE_STEPS = 8
 # Icarus Verilog 12 leaves the kit's timing-check delayed signals undriven
 ICARUS_VERSION = 13

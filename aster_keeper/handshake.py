@@ -285,39 +285,55 @@ def read_input(path: Path, what: str) -> str:
         raise HandshakeError(f"no {what} at {path}") from None
 
 
-def run_corner(corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path) -> CornerResult:
-    """sta on the routed block at one corner, in out/corner."""
+def run_sta(script: Path, prefix: str, corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path,
+            writer: str, error=HandshakeError) -> str:
+    """One of the block's sta scripts on the routed block at one corner, in out/corner; sta's output.
+
+    The script reads the kit's Liberty, the transparent view of the
+    library's, the netlist and the SPEF from PREFIX_KIT_LIBERTY,
+    PREFIX_LIBERTY, PREFIX_NETLIST and PREFIX_SPEF.
+    """
     netlist, spef = Path(netlist).resolve(), Path(spef).resolve()
-    cells = library_cells(read_input(netlist, "routed netlist"))
+    try:
+        cells = library_cells(read_input(netlist, "routed netlist"))
+        liberty_path = Path(lib_folder) / f"aster_{corner}.lib"
+        liberty = read_input(liberty_path, "library Liberty")
+    except HandshakeError as problem:
+        raise error(str(problem)) from None
     if not spef.is_file():
-        raise HandshakeError(f"no SPEF at {spef}")
-    liberty_path = Path(lib_folder) / f"aster_{corner}.lib"
-    liberty = read_input(liberty_path, "library Liberty")
+        raise error(f"no SPEF at {spef}")
     kit = kit_liberty(corner)
     if not kit.is_file():
-        raise HandshakeError(f"no kit Liberty at {kit}")
+        raise error(f"no kit Liberty at {kit}")
     if shutil.which("sta") is None:
-        raise HandshakeError("sta is not on PATH")
+        raise error("sta is not on PATH")
     # run folder
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
     view = folder / f"aster_{corner}_transparent.lib"
     view.write_text(transparent_view(liberty, cells, f"Transparent view of {liberty_path} for STA only, "
-                                                     "written by aster_keeper.handshake; do not edit."))
-    environment = dict(os.environ, DATA_VALID_KIT_LIBERTY=str(kit), DATA_VALID_LIBERTY=str(view.resolve()),
-                       DATA_VALID_NETLIST=str(netlist), DATA_VALID_SPEF=str(spef))
-    command = ["sta", "-no_init", "-exit", str(SCRIPT)]
+                                                     f"written by {writer}; do not edit."))
+    environment = dict(os.environ, **{f"{prefix}_KIT_LIBERTY": str(kit), f"{prefix}_LIBERTY": str(view.resolve()),
+                                      f"{prefix}_NETLIST": str(netlist), f"{prefix}_SPEF": str(spef)})
+    command = ["sta", "-no_init", "-exit", str(script)]
     try:
         done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
     except subprocess.TimeoutExpired:
-        raise HandshakeError(f"{corner}: sta ran over 600 s") from None
+        raise error(f"{corner}: sta ran over 600 s") from None
     log = folder / "sta.log"
     log.write_text(done.stdout + done.stderr)
     # sta reports its warnings and errors on stdout; anything on stderr is a failure too
     if done.returncode != 0 or done.stderr.strip():
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
-        raise HandshakeError(f"{corner}: sta failed (exit {done.returncode}); {log} ends:\n{tail}")
-    arrivals = parse_output(done.stdout)
+        raise error(f"{corner}: sta failed (exit {done.returncode}); {log} ends:\n{tail}")
+    return done.stdout
+
+
+def run_corner(corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path) -> CornerResult:
+    """sta on the routed block at one corner, in out/corner."""
+    output = run_sta(SCRIPT, "DATA_VALID", corner, netlist, spef, lib_folder, out, "aster_keeper.handshake")
+    liberty = read_input(Path(lib_folder) / f"aster_{corner}.lib", "library Liberty")
+    arrivals = parse_output(output)
     check_routes(arrivals)
     setups = setup_times(liberty, arrivals)
     return CornerResult(corner, arrivals, setups, margins(arrivals, setups))

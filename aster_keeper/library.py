@@ -26,9 +26,11 @@ CELLS = {
                                  ("in1", "nq", "st1", "st2", "fb1", "fb2"), "nq", True, bench="qcrit_cascst"),
     "aster_latch_dice_1": Cell("aster_keeper.layout.aster_latch_dice_1", ("x1", "x2", "x3", "x4"), "x4", True,
                                bench="qcrit_dice", pairs=(("x1", "x3"), ("x2", "x4")), complement=("x2", "x4")),
-    "aster_muller2_cascst_1": Cell("aster_keeper.layout.aster_muller2_cascst_1", ("x", "st1", "st2", "k1", "k2"), "x",
-                                   True, moved=("A", "B"), bench="qcrit_celement"),
-    "aster_muller2_asym_1": Cell("aster_keeper.layout.aster_muller2_asym_1", ("x", "Q"), "x", True,
+    # p1 and n1, the input stacks' inner nodes, pass a strike to x through whichever stack device is on
+    "aster_muller2_cascst_1": Cell("aster_keeper.layout.aster_muller2_cascst_1",
+                                   ("x", "st1", "st2", "k1", "k2", "p1", "n1"), "x", True, moved=("A", "B"),
+                                   bench="qcrit_celement"),
+    "aster_muller2_asym_1": Cell("aster_keeper.layout.aster_muller2_asym_1", ("x", "Q", "n1", "p1"), "x", True,
                                  moved=("A", "BP")),
 }
 
@@ -40,8 +42,10 @@ REFERENCE = "aster_latch_ref_1"
 
 # the kit's nearest latch, measured beside the library
 KIT_LATCH = "sg13g2_dlhq_1"
+# net4 and net7 are the input stack's inner nodes, net8 and net9 the feedback stack's
 KIT_CELLS = {
-    KIT_LATCH: Cell(None, ("qint", "qint_b"), "qint_b", True, pairs=(("qint", "qint_b"),), complement=("qint_b",)),
+    KIT_LATCH: Cell(None, ("qint", "qint_b", "net4", "net7", "net8", "net9"), "qint_b", True,
+                    pairs=(("qint", "qint_b"),), complement=("qint_b",)),
 }
 
 

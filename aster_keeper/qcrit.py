@@ -13,6 +13,11 @@ the state node have both crossed VDD/2 and stay there, whatever node was
 struck, so a stack node that recovers after flipping the cell still
 counts.
 
+For a comparison, a latch's state can also be written by its own inputs
+(Strike.written): it starts transparent with D at the state, GATE falls,
+D moves, and the strike follows a fixed time after GATE fell, so the stack
+nodes keep the charge that the write left on them.
+
 Before the strike, Q and the state node must sit within a tenth of the
 supply of the rails that the held state calls for, in every step;
 otherwise the cell does not hold the state and the search fails, so a
@@ -44,6 +49,10 @@ INPUT_CHANGE = 0.1e-9
 INPUT_EDGE = 50e-12
 CELEMENT_STRIKE = 0.3e-9
 SETTLE_SPAN = 0.5e-9
+# a latch's state written by its own inputs: GATE falls, D moves, the strike follows (s)
+WRITE_GATE_FALL = 0.2e-9
+WRITE_DATA_MOVE = 0.4e-9
+WRITE_STRIKE = 0.6e-9
 # a held node lies within this share of the supply from its rail
 HOLD_BAND = 0.10
 
@@ -72,6 +81,7 @@ class Strike:
     partner: str | None = None  # a second node struck at once with an equal charge
     partner_polarity: int = 0
     held: tuple = ()       # (node, inverted) of more storage nodes whose level the state fixes
+    written: bool = False  # a latch's state written through D and GATE, not held by an operating point
 
     def level(self, inverted: bool) -> int:
         """The logic level of a node that holds the state, or its complement."""
@@ -79,8 +89,11 @@ class Strike:
 
     @property
     def at(self) -> float:
-        """Time of the strike: a latch holds from the operating point, a C-element once its inputs disagree."""
-        return STRIKE if self.moved is None else CELEMENT_STRIKE
+        """Time of the strike: a latch holds from the operating point or once written, a C-element once its
+        inputs disagree."""
+        if self.moved is not None:
+            return CELEMENT_STRIKE
+        return WRITE_STRIKE if self.written else STRIKE
 
     def nodes(self):
         """(node, polarity) of each struck node."""
@@ -89,7 +102,8 @@ class Strike:
     def describe(self) -> str:
         moved = f", {self.moved} moved" if self.moved else ""
         partner = f" and node {self.partner} polarity {self.partner_polarity:+d}" if self.partner else ""
-        return f"{self.cell} node {self.node} polarity {self.polarity:+d}{partner} state {self.state}{moved}"
+        written = ", written" if self.written else ""
+        return f"{self.cell} node {self.node} polarity {self.polarity:+d}{partner} state {self.state}{moved}{written}"
 
 
 @dataclass
@@ -206,20 +220,30 @@ def deck(netlist: Path, strike: Strike, corner, pulse, header_file=None) -> str:
 def drive(ports, strike: Strike, vdd):
     """Input levels that hold the state, and the net of each port.
 
-    A latch (D GATE Q) is closed, with D at the other value. A C-element
-    (A B Q) starts with both inputs at the state, where it has one stable
-    state, and its moved input takes the other value before the strike, so
-    the inputs disagree. It is not held by an operating point with the
-    inputs apart: a C-element with no keeper holds x only dynamically, and
-    its operating point would be no state at all.
+    A latch (D GATE Q) is closed, with D at the other value. Written, it
+    starts open with D at the state, GATE falls, and D then moves to the
+    other value, so that the stack nodes keep the charge that the write
+    left on them. A C-element (A B Q) starts with both inputs at the state,
+    where it has one stable state, and its moved input takes the other
+    value before the strike, so the inputs disagree. It is not held by an
+    operating point with the inputs apart: a C-element with no keeper holds
+    x only dynamically, and its operating point would be no state at all.
     """
     names = {p.upper() for p in ports}
     held, other = (vdd, 0.0) if strike.state else (0.0, vdd)
     if names == {"D", "GATE", "Q", "VDD", "VSS"}:
         if strike.moved is not None:
             raise BenchError(f"{strike.cell} is a latch, so no input {strike.moved} moves apart from D")
-        sources = f"Vgate gate 0 0\nVdata d 0 {other:g}\n"
+        if strike.written:
+            sources = (f"Vgate gate 0 PWL(0 {vdd:g} {WRITE_GATE_FALL - INPUT_EDGE / 2:g} {vdd:g} "
+                       f"{WRITE_GATE_FALL + INPUT_EDGE / 2:g} 0)\n"
+                       f"Vdata d 0 PWL(0 {held:g} {WRITE_DATA_MOVE - INPUT_EDGE / 2:g} {held:g} "
+                       f"{WRITE_DATA_MOVE + INPUT_EDGE / 2:g} {other:g})\n")
+        else:
+            sources = f"Vgate gate 0 0\nVdata d 0 {other:g}\n"
         return sources, {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
+    if strike.written:
+        raise BenchError(f"{strike.cell} is no latch: only a latch's state is written apart from its operating point")
     if names == {"A", "B", "Q", "VDD", "VSS"}:
         if strike.moved not in ("A", "B"):
             raise BenchError(f"{strike.cell} is a C-element, so one of A and B must move, not {strike.moved}")
@@ -314,6 +338,10 @@ def parse_step(output: str, phase: str, index: int, charge: float, corner, strik
         index_printed = int(values["index"])
     except ValueError as error:
         raise BenchError(f"status line does not parse: {lines[0]}") from error
+    # float() reads nan and inf, and every comparison with nan is false
+    unreadable = [key for key, value in number.items() if not math.isfinite(value)]
+    if unreadable:
+        raise BenchError(f"status line gives no finite value for {', '.join(unreadable)}: {lines[0]}")
     if values["phase"] != phase or index_printed != index or not math.isclose(number["q"], charge, rel_tol=1e-6):
         raise BenchError(f"status line is not the step asked for: {lines[0]}")
     for key, (node, polarity) in zip(("delivered", "partner_delivered"), strike.nodes()):
@@ -462,9 +490,15 @@ def least(results):
     return min(results, key=lambda result: result.sort_key)
 
 
-def strikes(cell: str, record):
-    """Every node, polarity and held state of a cell, and for a C-element each input that moves."""
-    return [Strike(cell, node, polarity, state, record.state, record.state_inverted, moved=moved, held=held(record))
+def strikes(cell: str, record, written=False):
+    """Every node, polarity and held state of a cell, and for a C-element each input that moves.
+
+    written: a latch's state written through its inputs instead of held by an operating point.
+    """
+    if written and record.moved != (None,):
+        raise BenchError(f"{cell} is a C-element, whose state its inputs always write")
+    return [Strike(cell, node, polarity, state, record.state, record.state_inverted, moved=moved, held=held(record),
+                   written=written)
             for node in record.storage for polarity in (1, -1) for state in (0, 1) for moved in record.moved]
 
 
@@ -498,15 +532,15 @@ def run_folder(strike: Strike) -> str:
     name = f"{strike.node}_{sign}_{strike.state}" + (f"_{strike.moved}" if strike.moved else "")
     if strike.partner:
         name += f"_{strike.partner}_{'pos' if strike.partner_polarity > 0 else 'neg'}"
-    return name
+    return name + ("_written" if strike.written else "")
 
 
 def run_cell(netlist: Path, cell: str, record, corner, pulse, folder: Path, header_file=None, workers=None,
-             jobs=None):
+             jobs=None, written=False):
     """All searches of a cell (or the strikes given), on a pool of workers; any failure fails the whole."""
     import os
     from concurrent.futures import ThreadPoolExecutor
-    jobs = jobs or strikes(cell, record)
+    jobs = jobs or strikes(cell, record, written)
     workers = workers or len(os.sched_getaffinity(0))
 
     def one(strike):

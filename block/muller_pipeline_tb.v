@@ -205,6 +205,10 @@ module muller_pipeline_tb;
     asym_step(2, 1, 1, 1, 0);
     asym_step(3, 1, 0, 1, 1);
     asym_step(4, 0, 0, 0, 0);
+    // A alone neither raises Q nor needs BP low to lower it
+    asym_step(5, 1, 0, 0, 1);
+    asym_step(6, 1, 1, 1, 0);
+    asym_step(7, 0, 1, 0, 0);
 
     // spare latch chain: transparent while GATE is high, holding while low
     spare_step(1, 1, 1, 1, 0);

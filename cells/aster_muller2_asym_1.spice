@@ -6,7 +6,7 @@
 * in the pull-up, so the state is held statically, with no keeper to
 * overpower. This is the asymmetric C-element of the plan's cell table,
 * with BP as its plus-only input.
-* Storage nodes: x, Q. Sizes: doc/sizing.rst.
+* Storage nodes: x, Q, n1, p1. Sizes: doc/sizing.rst.
 .subckt aster_muller2_asym_1 A BP Q VDD VSS
 * pull-down: x - A - n1 - (BP | Q) - VSS
 XMN0 x A n1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1

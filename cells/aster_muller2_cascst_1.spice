@@ -7,7 +7,7 @@
 * whose inputs agree is off. The cascode ST latch's trigger, in "Design
 * and Performance Evaluation of Radiation Hardened Latches for Nanoscale
 * CMOS", Section III.B and III.C, is the model for the trigger.
-* Storage nodes: x, st1, st2, k1, k2. Sizes: doc/sizing.rst.
+* Storage nodes: x, st1, st2, k1, k2, p1, n1. Sizes: doc/sizing.rst.
 .subckt aster_muller2_cascst_1 A B Q VDD VSS
 * pull-up stack: VDD - A - p1 - B - x
 XMP0 p1 A VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1

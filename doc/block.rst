@@ -137,40 +137,21 @@ The cells' pins are drawn for Via1 at the template's access positions, on the
 technology LEF's pitches (0.48 um for Metal2, 0.42 um for Metal1). The
 platform's make_tracks.tcl has them the other way round (Metal1 on 0.48,
 Metal2 on 0.42), so its Metal2 tracks meet the cells' access columns only every
-3.36 um. The check "pins reached on the access grid" finds the Via1 that lands on
-each library-cell signal pin and asks that it stands on the 0.48 by 0.42 um grid
-(the core's origin, 10.08 um by 11.34 um, is on it).
+3.36 um; block/make_tracks.tcl (ORFS variable MAKE_TRACKS) puts the block's
+tracks on the technology LEF's pitches. The check "pins reached on the access
+grid" finds the Via1 that lands on each library-cell signal pin and asks that
+it stands on the 0.48 by 0.42 um grid (the core's origin, 10.08 um by 11.34 um,
+is on it). ``make block`` reaches all 48 library-cell signal pins on the grid
+(Results, below).
 
-=============================================== =========================
-run                                             library-cell signal pins
-                                                off the grid
-=============================================== =========================
-first run, the platform's tracks                43 of 45
-the block's tracks (block/make_tracks.tcl)      2 of 45
-the block's tracks, cells mended (see below)    0 of 48
-=============================================== =========================
-
-The router reached every pin in each run (no pin without an access point, no
-violation left after detailed routing). The first two runs were trials of this
-block in an earlier floorplan (60 um by 56.7 um core), without the asymmetric
-cell; the last is ``make block`` of this page's results.
-
-The two pins left by the second run were the Q pins of aster_latch_st_1 and
-aster_latch_dice_1, reached beside their on-grid positions: at each of those
-positions the via's Metal2 pad came within the Metal2 spacing of the cell's own
-Metal2. The template's access rule had counted only Metal2 that overlaps the
-pad; it now asks for the spacing (doc/template.rst), tests/test_template.py
-holds a drawn case at the spacing and 5 nm inside it, and the cells that broke
-the rule moved one Metal2 line each (doc/layout.rst).
-
-The first run of the whole block then left pin A of aster_muller2_asym_1
-reached on a half track beside the pin: at both of A's on-grid positions, every
-Metal2 line that could leave the via north, south, east or west for 0.70 um came
-within the spacing of the cell's Metal2, and OpenROAD's pin access refuses such
-a position. The rule now also asks for one such escape, with a drawn case at the
-limit, and the cell's Q crossing moved to the BP track. The LEF writer also
-gives a signal pin the whole Metal1 piece under its pin shape, so that no
-obstruction of unknown net abuts a pin.
+Two rules of the template keep a pin's on-grid positions usable, and
+doc/template.rst states both: the Via1 pad at an access position keeps the
+Metal2 spacing from the cell's own Metal2, and at least one Metal2 line can
+leave the via north, south, east or west for 0.70 um within that spacing,
+because OpenROAD's pin access refuses a position without such an escape.
+tests/test_template.py holds a drawn case at each limit and just inside it.
+The LEF writer gives a signal pin the whole Metal1 piece under its pin shape, so
+that no obstruction of unknown net abuts a pin.
 
 Results
 -------
@@ -204,7 +185,7 @@ cell Metal2 clear of power vias                 159 shapes, none closer than 0.2
 matched delay in 6_final.odb                    8 of 8 instances
 request margin, typ_1p20V_25C / slow_1p08V_125C 0.948 / 1.544 ns
 least setup margin of a stage latch             0.306 / 0.486 ns (stage_0.bit_0)
-gate-level bench, source and routed netlist     16 of 16 tokens; 4 of 4
+gate-level bench, source and routed netlist     16 of 16 tokens; 7 of 7
                                                 asymmetric steps; 8 of 8 spare
                                                 steps
 signoff ``routed``                              passes: DRC and LVS of
@@ -221,24 +202,50 @@ is more than the rule needs: each stage's request step (AND gate and C-element)
 is slower than a latch's D to Q, so the request falls further behind the data at
 every stage, and the eight buffers add margin for the receiver.
 
-A hand sum checks the two paths at typ_1p20V_25C: on a trial of the block in
-the earlier floorplan (2026-12-20), the Liberty tables read at the slews and
-loads that OpenSTA gave summed to 1.099 ns along the data path din[0] to
-dout[0] (an input buffer, four latches' D to Q and an output buffer) and to
-2.074 ns along the request path (an input buffer, four AND gates, four
-C-elements' A to Q rise and the eight buffers), against OpenSTA's 1.100 and
-2.077 ns; with rise and fall swapped they come to 1.021 and 2.297 ns.
+A second computation checks the two paths at typ_1p20V_25C. ``make
+handshake-paths`` runs block/path_report.tcl in OpenSTA on the same netlist,
+SPEF and Liberty views and writes each path stage by stage (cell, arc, output
+edge, input transition, output load and OpenSTA's delays) to
+tests/cases/handshake_paths_typ_1p20V_25C.txt; aster_keeper.path_sum sums the
+Liberty tables' cell_rise or cell_fall along each path at those transitions and
+loads, and tests/test_path_sum.py checks the committed report. On the block of
+``make block`` on 2026-12-20 (the run of the results above), the sums are 1.1038 ns along the data path din[0] to dout[0]
+(an input buffer, four latches' D to Q fall and an output buffer) and 2.0503 ns
+along the request path (an input buffer, four AND gates, four C-elements' A to Q
+rise and the eight buffers), against OpenSTA's arrivals of 1.1056 and 2.0533 ns,
+which hold 4.3 and 4.6 ps of wire delay. Each sum must stay within 10 ps of its
+arrival; with rise and fall swapped they come to 1.0262 and 2.2745 ns.
 
 The gate-level bench (block/muller_pipeline_tb.v, ``make gate-level``) resets the
 block, sends 16 two-bit tokens from a sender to a slower receiver so that the
-pipeline fills, and drives the asymmetric C-element with A = BP = 0, A = BP = 1,
-BP = 0 (Q stays 1) and A = 0 (Q falls). CI runs it on its own: signoff's
-``[[bench]]`` takes only a command that reads the cell's extracted netlist, and its
-gate simulation check is for blocks, so signoff/pending holds
-plan:bench:gate_level_in_signoff. signoff's ``faults`` check runs the bench as the
-command of the fault tests/faults/asym_swapped.patch, which swaps A and BP at the
-instance: Q falls at BP = 0, and the bench's ``--check`` fails. The kit's Verilog models have no delays, so the bench checks
-order and function; the timing margin is ``make handshake``'s.
+pipeline fills, and drives the asymmetric C-element through the seven steps
+below. The last column names the wrong cells that fail each step; every wrong
+cell fails at least one. Steps 5 and 7 catch BP tied high and a symmetric
+C-element, which both pass steps 1 to 4.
+
+==== === == =========== ======================================================
+step A   BP Q expected  wrong cell that fails the step
+==== === == =========== ======================================================
+1    0   0  0           A tied high (Q stays unknown)
+2    1   1  rises to 1  BP tied low
+3    1   0  holds 1     A and BP swapped; BP tied low
+4    0   0  falls to 0  A tied high
+5    1   0  holds 0     BP tied high; A tied high
+6    1   1  rises to 1  BP tied low
+7    0   1  falls to 0  A and BP swapped; a symmetric C-element; A tied high
+==== === == =========== ======================================================
+
+CI runs the bench on its own: signoff's ``[[bench]]`` takes only a command that
+reads the cell's extracted netlist, and its gate simulation check is for blocks,
+so signoff/pending holds plan:bench:gate_level_in_signoff. signoff's ``faults``
+check runs the bench as the command of the fault tests/faults/asym_swapped.patch,
+which swaps A and BP at the instance: steps 3 and 7 fail, and the bench's
+``--check`` fails with "asym_steps_passed is 5 of 7". tests/test_gate_level.py
+runs the bench on patched copies of the source netlist with that fault and two
+more, tests/faults/asym_bp_high.patch (BP tied high; step 5 fails) and
+tests/faults/asym_symmetric.patch (aster_muller2_cascst_1 in the cell's place;
+step 7 fails), each giving 6 of 7. The kit's Verilog models have no delays, so
+the bench checks order and function; the timing margin is ``make handshake``'s.
 
 Checks of the block
 -------------------

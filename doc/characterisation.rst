@@ -102,9 +102,10 @@ The Verilog model is a user-defined primitive with the C-element's table, so Q
 starts at x, as a cell with no reset does, with specify delays of each input's
 rise and fall of Q from the typical Liberty.
 
-aster_muller2_cascst_1 at the fastest grid point (18.6 ps, 1 fF; ``make lib``
-on 2026-12-19): A to Q 231.5 / 298.1 ps (rise / fall) and B to Q 238.7 / 292.0
-ps at typ_1p20V_25C, 374.9 / 463.4 and 385.6 / 455.1 ps at slow_1p08V_125C.
+aster_muller2_cascst_1 at the fastest grid point (18.6 ps, 1 fF; the committed
+lib/, written by ``make lib`` on 2026-12-20 and committed at 6500cfb): A to Q
+231.6 / 298.1 ps (rise / fall) and B to Q 238.7 / 292.0 ps at typ_1p20V_25C,
+375.0 / 463.4 and 385.6 / 455.1 ps at slow_1p08V_125C.
 signoff's ``logic``, ``liberty`` and ``arcs`` checks accept the statetable
 description at both corners (``signoff run signoff/aster.toml``, 2026-12-19).
 Its 17 jobs take 70 transients a corner.
@@ -253,7 +254,8 @@ Results
 
 aster_latch_ref_1 against sg13g2_dlhq_1 at the fastest grid point (18.6 ps, 1
 fF; setup and hold at 18.6 ps on D and GATE). The project's figures are from
-``make lib`` on 2026-12-19, the kit's from its own Liberty files.
+the committed lib/, written by ``make lib`` on 2026-12-20 and committed at
+6500cfb; the kit's from its own Liberty files.
 
 ================================  ==================  ================  ==================  ================
 figure (ps)                       aster_latch_ref_1,  sg13g2_dlhq_1,    aster_latch_ref_1,  sg13g2_dlhq_1,

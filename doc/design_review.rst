@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice before design work: once by three reviewers who
-worked cases with ngspice and the flow (findings 1 to 10), and once by reading
-the plan and its specification (cases R1 to R4). After the first landing the
-plan's own review had a further round (findings 11 to 15), and a review of the
-landed tree found faults in it (items 1 to 7 of the repair). This page keeps
-each finding with its failing case, the fix the project took, and the test or
-run that covers it. "Open" names what will cover it; every open row has a row
-in signoff/pending.
+This page keeps each finding against the plan and against the landed tree,
+with its failing case, the fix the project took, and the test or run of this
+project that covers it. Findings 1 to 15 and 22 carry the numbers of the plan's
+design review, which gives their failing cases; cases R1 to R4 came from
+reading the plan and its specification; the two repair tables hold what reviews
+of the landed tree found. A failing case is quoted as its review states it; the
+last column names only tests and runs of this project. "Open" names what will
+cover it; every open row has a row in signoff/pending.
 
 First review
 ------------
@@ -61,10 +61,12 @@ First review
      - high
      - The asymmetric cell's pins are block ports; the gate-level bench drives
        A = BP = 1, then BP = 0 (Q stays 1), then A = 0 (Q falls).
-     - closed: ``make gate-level`` on 2026-12-20 passes 4 of 4 steps on the
-       source and the routed netlist, and signoff's ``faults`` check finds
-       tests/faults/asym_swapped.patch caught by the bench's ``--check``
-       (``signoff run`` on 2026-12-20).
+     - closed: ``make gate-level`` on 2026-12-20 passes 7 of 7 steps on the
+       source and the routed netlist (three steps added by item 7 of the
+       second repair, below), and signoff's ``faults`` check finds
+       tests/faults/asym_swapped.patch caught by the bench's ``--check``,
+       which prints "asym_steps_passed is 5 of 7" (``signoff run`` on
+       2026-12-20).
    * - 5
      - At 0.85 s per transient the plan came to about 152 core-minutes, 76
        minutes on two cores, over CI's 60.
@@ -81,10 +83,11 @@ First review
      - The bench prints 200 with ``qcrit_flipped = 0``; the DICE row's limit is
        set from its first result; QPAR is reported as a lower bound.
      - tests/test_qcrit.py: test_no_flip_sorts_above_every_value,
-       test_least_in_both_orders; the DICE row qcrit_dice (min 190 fC) passes
-       with 200 fC and ``qcrit_flipped = 0`` at both corners, and the cut
-       copy fails it (``signoff run``, 2026-12-19). QPAR stays open with the
-       ranking (plan:study:ranking).
+       test_least_in_both_orders; the DICE rows qcrit_dice (min 190 fC) and
+       qcrit_dice_flipped (max 0, item 2 of the second repair) pass with 200
+       fC and ``qcrit_flipped = 0`` at both corners, and the cut copy fails
+       each (``signoff run`` on 2026-12-20). QPAR stays open with the ranking
+       (plan:study:ranking).
    * - 7
      - The dlhq_1 search gave 9.59 fC at a 20 ps step where an integrator saw
        8.58 fC delivered.
@@ -335,6 +338,155 @@ Each was fixed at its cause.
        and a floating node with a path would have read as "no flip".
      - The node check refuses a port as a storage node.
      - tests/test_celement.py, test_port_is_no_strike_node.
+
+Second repair of the landed tree
+--------------------------------
+
+A review of the tree at 3399653 (reading, separately written ngspice decks and
+planted faults) found these holes. Each was fixed at its cause; the last
+column names the test or run that shows it fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The status line was read with ``float()``, which takes "nan"; every
+       comparison with nan is false, so a step of nan values passed the charge
+       check, the held-state check and the flip decision as "holds", and an
+       all-nan run read "no flip up to 200 fC" and passed qcrit_ref.
+     - high
+     - Every value of a status line must be finite or the run fails; the
+       study's reader of signoff's log and values.csv refuses non-finite and
+       unparsed values too.
+     - tests/test_qcrit.py: test_non_finite_value_fails (nan, inf, -inf in
+       each of the charge, held-state, flip and struck-node fields),
+       test_all_nan_step_fails, test_non_finite_partner_value_fails;
+       tests/test_study.py: test_non_finite_signoff_value_fails,
+       test_garbled_bench_log_fails.
+   * - 2
+     - A DICE that first flips at the 200 fC scan point with a threshold of
+       195 fC is bisected between 67.5 and 200 fC, prints
+       ``qcrit_fC = 195`` and ``qcrit_flipped = 1``, and passes qcrit_dice's
+       minimum of 190 fC.
+     - high
+     - A second row, qcrit_dice_flipped, holds ``qcrit_dice.qcrit_flipped``
+       to a maximum of 0; qcrit_dice's reason says only what its minimum
+       holds; the cut-coupling fault is a [[fault]] of each row.
+     - tests/test_qcrit.py: test_flip_near_the_top_prints_flipped (195 and
+       199.9 fC print 1 above 190 fC, 200.1 fC prints 0); signoff's
+       ``spec`` (qcrit_dice_flipped at both corners) and ``faults``
+       (dice_cut_flipped) in ``signoff run`` on 2026-12-20.
+   * - 3
+     - The bench holds a latch's state from an operating point, which leaves
+       the cascode ST latch's feedback stack node fb1 at 0.19 V, where a
+       write by GATE falling leaves it at 0.44 V 0.4 ns later; the least
+       critical charge with a written state was about 2.5% lower.
+     - medium
+     - The bench can write a latch's state through its own inputs
+       (``aster-keeper qcrit --written``, ``make written``): GATE falls at 0.2
+       ns, D moves at 0.4 ns and the strike comes at 0.6 ns. The
+       specification's rows hold the operating-point figure; doc/qcrit.rst
+       gives both figures of every latch.
+     - study/qcrit_written.md (``make written`` on 2026-12-20);
+       tests/test_qcrit_second.py: the written case of
+       test_second_deck_agrees_with_the_search and
+       test_written_state_lowers_the_cascode_figure, on a separately written
+       deck; tests/test_qcrit.py: test_written_latch_is_opened_then_closed_then_moved,
+       test_written_state_is_for_latches_only; tests/test_study.py: the
+       written-table tests.
+   * - 4
+     - tests/test_dice_write.py could not fail: with the write devices renamed
+       the substitution changed nothing, every width wrote, and only the
+       full-size write was asserted.
+     - medium
+     - The test asserts that each run scales all eight write devices, that a
+       fiftieth of their width cannot write, and that the least multiplier
+       that writes is at most 0.5.
+     - tests/test_dice_write.py (least writing multiplier 0.261 to 0.277 for
+       both values at slow_1p08V_125C); with the devices renamed in a scratch
+       copy, both of its tests fail.
+   * - 5
+     - tests/test_spacing.py did not pin the polarity-to-device sense: with
+       NMOS and PMOS exchanged in collecting_spacing, every assert held.
+     - medium
+     - The test asserts the two collecting-drain distances of sg13g2_dlhq_1's
+       pair.
+     - tests/test_spacing.py, test_collecting_drains_in_both_orders: 1.052 um
+       (qint NMOS to qint_b PMOS) and 1.422 um (qint PMOS to qint_b NMOS),
+       both read off the kit's drain boxes (doc/spacing.rst); with the sense
+       exchanged in a scratch copy it fails.
+   * - 6
+     - The C-element's input-stack nodes p1 and n1 were outside the storage
+       list, although a negative strike on n1 pulls x past VDD/2 at
+       slow_1p08V_125C (finding 22 of the plan's review).
+     - medium
+     - p1 and n1 are storage nodes of both C-elements, and the kit latch's
+       input-stack nodes net4 and net7, with its feedback-stack nodes net8 and
+       net9, are storage nodes of sg13g2_dlhq_1. The library's latches write
+       through transmission gates and have no input stack.
+     - every search of ``make study`` and of signoff's bench qcrit_celement
+       strikes p1 and n1 (study/, 2026-12-20); doc/qcrit.rst gives their
+       figures.
+   * - 7
+     - With BP tied high, and with aster_muller2_cascst_1 in the asymmetric
+       cell's place, the gate-level bench passed 4 of 4 asymmetric steps on
+       the source and the routed netlist.
+     - high
+     - Three steps added: from Q = 0, A = 1 with BP = 0 keeps Q at 0; A = BP
+       = 1 raises Q; A = 0 with BP = 1 lowers it. The asym_swapped fault's
+       printout is now "asym_steps_passed is 5 of 7".
+     - tests/test_gate_level.py, test_asymmetric_fault_in_icarus:
+       tests/faults/asym_swapped.patch (5 of 7), asym_bp_high.patch (6 of
+       7) and asym_symmetric.patch (6 of 7) on the source netlist; ``make
+       gate-level`` passes 7 of 7 on the source and the routed netlist, and
+       the routed netlist with BP tied high or the symmetric cell in place
+       gives 6 of 7 each (one run of the bench on edited copies of
+       6_final.v, 2026-12-20).
+   * - 8
+     - handshake.check_routes had no failing test.
+     - medium
+     - Cases of the req_out path with one matched-delay stage dropped, two
+       of its stages reordered, and two pipeline stages' controls reordered.
+     - tests/test_handshake.py, test_request_route_refused (each raises
+       HandshakeError; with the ordered comparison made a set comparison in
+       a scratch copy, both reorder cases fail).
+   * - 9
+     - The pulse-width test recomputed ``larger`` itself; liberty_cell's own
+       choice of the longer pulse was never called.
+     - low
+     - The test builds a whole cell with liberty_cell from round job results,
+       writes its Liberty and reads min_pulse_width back, with the falling
+       pulse the longer at one transition and the rising at the other.
+     - tests/test_characterise.py, test_pulse_width_takes_the_larger_edge
+       (fails with the smaller taken, with the rising pulse only, and with
+       the transitions swapped, each in a scratch copy).
+   * - 10
+     - Figures and dates that disagreed with the committed files:
+       qcrit_st's reason (12.54 fC against the table's 12.59),
+       doc/characterisation.rst (231.5 and 374.9 ps against lib/'s 231.6
+       and 375.0), doc/qcrit.rst (a run date and which benches CI reads
+       from signoff).
+     - low
+     - Each figure taken from the committed file, with the run that made
+       it.
+     - the files themselves: signoff/aster.toml, doc/characterisation.rst,
+       doc/qcrit.rst.
+   * - 11
+     - This page said that reviewers worked cases; README called the
+       schematics written by hand; doc/block.rst quoted a sum of two OpenSTA
+       paths from an earlier floorplan and off-grid pin counts from trials
+       with no run named; README named this machine's default kit.
+     - low
+     - Runs are named with their command and date, or dropped: the trial
+       pin counts are gone, and the sum of the two paths is now a test on
+       the routed block of ``make block``.
+     - README, this page, doc/block.rst.
 
 The ST and cascode ST latches
 -----------------------------

@@ -54,15 +54,6 @@ time               what the bench does
 Each step of a search changes only the strike's amplitude, with ``alter`` on
 the EXP source, and runs the transient again in the same ngspice process.
 
-An operating point holds the stack nodes that float while the cell holds at
-their DC levels, where a written state leaves them at the charge that the last
-edge put on them. sg13g2_dlhq_1 has two such nodes: with 1 stored and D moved
-to 0, net4 sits at 1.20 V at the operating point and at 1.40 V 0.7 ns after a
-written D edge, and net9 at 1.03 V against 0.80 V (typ_1p20V_25C, extracted;
-ngspice runs of the two set-ups on 2026-12-19). Its least extracted critical
-charge at the typical corner moved from 8.70 fC with the written state to
-8.82 fC with the operating point; aster_latch_ref_1's did not move.
-
 A positive strike drives current into the node (a hole collected at a PMOS
 drain), a negative one draws it out (an electron at an NMOS drain). The pulse's
 time constants, the bench's maximum time step, the search range, the bracket,
@@ -86,28 +77,90 @@ case R4), and tests/test_qcrit.py strikes such a node in
 tests/cases/stack_latch.spice. The storage nodes and the main state node of each
 cell are listed once, in aster_keeper/library.py:
 
-========================  ==============================  =================  ====================
-cell                      storage nodes                   main state node    state node holds
-========================  ==============================  =================  ====================
-aster_latch_ref_1         in1, nq, lo1                    nq                 the complement of Q
-aster_latch_st_1          in1, nq, lo1, st1, st2          nq                 the complement of Q
-aster_latch_cascst_1      in1, nq, st1, st2, fb1, fb2     nq                 the complement of Q
-aster_latch_dice_1        x1, x2, x3, x4                  x4                 the complement of Q
-aster_muller2_cascst_1    x, st1, st2, k1, k2             x                  the complement of Q
-sg13g2_dlhq_1             qint, qint_b                    qint_b             the complement of Q
-========================  ==============================  =================  ====================
+========================  ==========================================  =================  ====================
+cell                      storage nodes                               main state node    state node holds
+========================  ==========================================  =================  ====================
+aster_latch_ref_1         in1, nq, lo1                                nq                 the complement of Q
+aster_latch_st_1          in1, nq, lo1, st1, st2                      nq                 the complement of Q
+aster_latch_cascst_1      in1, nq, st1, st2, fb1, fb2                 nq                 the complement of Q
+aster_latch_dice_1        x1, x2, x3, x4                              x4                 the complement of Q
+aster_muller2_cascst_1    x, st1, st2, k1, k2, p1, n1                 x                  the complement of Q
+sg13g2_dlhq_1             qint, qint_b, net4, net7, net8, net9        qint_b             the complement of Q
+========================  ==========================================  =================  ====================
 
 st1 and st2 are the Schmitt trigger's stack nodes, fb1 and fb2 the stack nodes
 of the cascode ST latch's clocked feedback inverter. Each is a diffusion that
 two stacked devices share, so a strike can reach it; fb1 and fb2 have no
 contact, and the extracted netlist still names them on the devices' lines. k1
-and k2 are the inner nodes of the C-element's stacked keeper; its input stacks'
-inner nodes p1 and n1 hold no state, since both of their devices are gated by
-the inputs. The
-DICE latch's storage nodes are its four interlocked nodes; its input inverter's
+and k2 are the inner nodes of the C-element's stacked keeper, p1 and n1 the
+inner nodes of its input stacks. While the inputs disagree one device of each
+input stack is on, so a strike on p1 or n1 reaches x through it, and a strike
+that pushes p1 past VDD or n1 below VSS turns the other device on as well.
+sg13g2_dlhq_1 has the same kind of nodes: net4 and net7 are the inner nodes of
+its clocked input inverter, net8 and net9 those of its clocked feedback
+inverter, the counterparts of fb1 and fb2. The library's latches write through
+transmission gates and have no input stack.
+
+Each of these nodes flips its cell at a finite charge, above the cell's least
+(``make study`` on 2026-12-20, build/qcrit/):
+
+======================  ======  ===========================  ===============  ===============
+cell                    node    least strike                 schematic,       extracted,
+                                (polarity, state, moved)     typ / slow (fC)  typ / slow (fC)
+======================  ======  ===========================  ===============  ===============
+aster_muller2_cascst_1  n1      -, 0, A                      27.47 / 22.60    24.82 / 20.33
+aster_muller2_cascst_1  p1      +, 1, B                      31.74 / 25.03    28.42 / 22.32
+aster_muller2_cascst_1  k2      -, 0, B (the cell's least)   25.46 / 20.59    23.58 / 19.08
+sg13g2_dlhq_1           net9    -, 1                         8.85 / 7.07      8.85 / 7.10
+sg13g2_dlhq_1           net8    +, 0                         12.80 / 9.43     13.13 / 9.80
+sg13g2_dlhq_1           net7    -, 1                         78.66 / 85.63    78.00 / 85.63
+sg13g2_dlhq_1           net4    +, 0                         85.63 / 109.05   86.36 / 114.25
+sg13g2_dlhq_1           qint    -, 1 (the cell's least)      8.74 / 6.95      8.82 / 7.07
+======================  ======  ===========================  ===============  ===============
+
+The DICE latch's storage nodes are its four interlocked nodes; its input inverter's
 output db is no storage node, since the write gates that it drives are off
 while the latch holds. Its operating point gets node sets on all four nodes
 (the pairs of library.py name them), so that it starts in the state asked for.
+
+Held state after a write
+------------------------
+
+An operating point holds the stack nodes that float while the cell holds at
+their DC levels, where a write leaves them at the charge that the last edge put
+on them, and they keep it for nanoseconds. ``make written`` (after ``make
+study``) therefore measures every latch again with the state written by its own
+inputs: the latch starts transparent with D at the state, GATE falls at 0.2 ns,
+D moves to the other value at 0.4 ns, and the strike comes at 0.6 ns, 0.4 ns
+after GATE falls; the reading times follow the strike as above. study/qcrit_written.md
+holds every latch on both netlists at both corners (``make written`` on
+2026-12-20):
+
+=====================  ==============================  ==============================  ======================
+cell                   operating point, extracted,     written, extracted,             written / operating
+                       typ / slow (fC)                 typ / slow (fC)                 point, typ / slow
+=====================  ==============================  ==============================  ======================
+sg13g2_dlhq_1          8.82 / 7.07                     8.70 / 6.89                     0.987 / 0.975
+aster_latch_ref_1      11.56 / 9.08                    11.56 / 9.08                    1.000 / 1.000
+aster_latch_st_1       15.63 / 12.59                   15.63 / 12.59                   1.000 / 1.000
+aster_latch_cascst_1   16.17 / 13.19                   15.96 / 12.97                   0.987 / 0.983
+aster_latch_dice_1     no flip up to 200               no flip up to 200               -
+=====================  ==============================  ==============================  ======================
+
+The least strike is the same node, polarity and state in both set-ups. The
+cascode ST latch loses up to 2.5% (on its schematic; 1.7% extracted). With 0
+stored, its feedback stack node fb1 sits at 0.19 V at the operating point, and
+at 0.46 V at the strike and still 0.38 V 2.8 ns after GATE fell when the state
+is written (ngspice runs of the two set-ups on the schematic at typ_1p20V_25C,
+2026-12-20). sg13g2_dlhq_1 loses up to 2.9%, with the floating stack nodes of
+its clocked inverters; the reference and ST latches have none and move by no
+more than the search's bracket.
+
+The specification's rows (qcrit_ref, qcrit_st, qcrit_cascst, qcrit_dice,
+qcrit_celement) hold the operating-point figure, the bench's own. Each minimum
+lies at least 10% below the written figure too: qcrit_cascst's 11.6 fC against
+12.97 fC. A C-element's held state is always written (above), so the written
+set-up is for latches only.
 
 The search
 ----------
@@ -148,6 +201,13 @@ a number.
 * A cell that does not hold the state before the strike (above).
 * A storage node that is a port of the cell: inside the subcircuit a port has
   its outer net's name, so the strike would reach a new, empty node.
+* A value on a status line that is not a finite number. Python's ``float()``
+  reads "nan" and "inf", and every comparison with nan is false, so a step of
+  nan values would pass the charge check and the held-state check and read as
+  "holds". tests/test_qcrit.py feeds nan, inf and -inf into each group of
+  fields (charge, held state, flip readings, struck node, second node), and
+  tests/test_study.py into the figures that the study reads back from
+  signoff's run.
 
 The least value over nodes, polarities and states is the cell's critical charge.
 "No flip up to 200 fC" sorts above every finite value, and where a number is
@@ -166,18 +226,30 @@ Each search runs in its own folder under build/sim/qcrit/, with its deck and
 ngspice's whole output, and a pool of one worker for each core that the run may
 use (``taskset`` limits them) runs the searches. Results are saved as JSON under build/qcrit/.
 
-Under signoff, the bench ``qcrit_ref`` of signoff/aster.toml runs the same
-searches on signoff's own extracted netlist at each corner and prints
-``qcrit_fC``; the specification's row ``qcrit_ref`` holds it to its limit. In CI
-the extracted rows of aster_latch_ref_1 in the study tables are read from that
-run (signoff's spec/values.csv and the bench's log), so those searches run once.
+Under signoff, the benches qcrit_ref, qcrit_st, qcrit_cascst, qcrit_dice and
+qcrit_celement of signoff/aster.toml run the same searches on signoff's own
+extracted netlist of each library cell at each corner and print ``qcrit_fC``
+with ``qcrit_flipped`` and the node, polarity and state that gave it. The
+``[[spec]]`` rows of the same names hold ``qcrit_fC`` to their limits, and
+qcrit_dice_flipped holds the DICE latch's ``qcrit_flipped`` at 0, since a flip
+between 190 fC and the search's top would pass qcrit_dice's minimum. In CI
+(``make study STUDY_SIGNOFF_CELLS=...`` in .ci/run) the extracted rows of all
+five library cells in the study tables are read from that run (signoff's
+spec/values.csv and each bench's log), so those searches run once; the kit
+latch's extracted rows and every schematic row are searched by ``make study``
+itself.
+
+The specification's rows hold the figure with the held state of an operating
+point. ``make written`` measures every latch again with the state written by
+its own inputs (below); it is a study and gates nothing.
 
 Results
 -------
 
-The rows of sg13g2_dlhq_1 and the schematic rows are from ``make study`` on
-2026-12-19 (this machine, 8 cores); the extracted rows of aster_latch_ref_1
-from the bench qcrit_ref of ``signoff run signoff/aster.toml`` the same day:
+From ``make study`` on 2026-12-20 (this machine, 8 cores, every search run by
+``make study`` itself); the extracted figures of aster_latch_ref_1 agree with
+the bench qcrit_ref of ``signoff run signoff/aster.toml`` the same day (11.56
+and 9.08 fC). The study tables in study/ hold every cell:
 
 =================  ==========  ================  ================  ===============
 cell               netlist     typ_1p20V_25C     slow_1p08V_125C   node, polarity,

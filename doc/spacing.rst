@@ -16,15 +16,15 @@ GatPoly, ties excluded) that the extracted netlist connects to N. Both the NMOS
 and the PMOS diffusions of a net count. The storage nodes are schematic net
 names:
 
-=================  ==============
+=================  ====================================
 cell               storage nodes
-=================  ==============
+=================  ====================================
 aster_latch_ref_1  in1, nq, lo1
-sg13g2_dlhq_1      qint, qint_b
-=================  ==============
+sg13g2_dlhq_1      qint, qint_b, net4, net7, net8, net9
+=================  ====================================
 
 The storage nodes of every cell are listed once, in aster_keeper/library.py,
-and the benches take them from there.
+and the benches take them from there (doc/qcrit.rst gives all of them).
 
 How it is computed
 ------------------
@@ -73,20 +73,26 @@ prints the table below.
 Results
 -------
 
-Run on 2026-12-19 with::
+Run on 2026-12-20 with::
 
     make gds
     .venv/bin/python -m aster_keeper spacing
 
-=================  ============  ============
-cell               spacing (um)  between
-=================  ============  ============
-aster_latch_ref_1  0.130         in1, lo1
-sg13g2_dlhq_1      0.795         qint, qint_b
-=================  ============  ============
+======================  ============  ============
+cell                    spacing (um)  between
+======================  ============  ============
+sg13g2_dlhq_1           0.130         qint, net4
+aster_latch_ref_1       0.130         in1, lo1
+aster_latch_st_1        0.130         in1, lo1
+aster_latch_cascst_1    0.130         in1, fb1
+aster_latch_dice_1      0.210         x2, x3
+aster_muller2_cascst_1  0.130         x, k1
+aster_muller2_asym_1    0.130         x, n1
+======================  ============  ============
 
-``pytest -v tests/test_spacing.py`` checks the aster_latch_ref_1 value and
-prints the sg13g2_dlhq_1 value.
+A figure of 0.130 um is two nodes on either side of one gate of the kit's
+least length. ``pytest -v tests/test_spacing.py`` checks the aster_latch_ref_1
+and sg13g2_dlhq_1 values.
 
 Hand calculation, aster_latch_ref_1
 -----------------------------------
@@ -117,6 +123,14 @@ to the nm.
 sg13g2_dlhq_1
 -------------
 
-The least pair is the PMOS diffusions: qint ends at x = 3.685 and qint_b
-starts at x = 4.48, with overlapping heights, 0.795 apart. These edges are the
-tool's extracted boxes; no one has read them off the kit's drawing by hand.
+qint and net4 are the drain and source of the PMOS of the clocked input
+inverter, so they lie one 0.13 um gate apart. Between qint and qint_b alone,
+the least pair is the PMOS diffusions: qint ends at x = 3.685 and qint_b starts
+at x = 4.48, with overlapping heights, 0.795 apart.
+
+The two-node study measures the drains that collect a pair's charges. For
+qint and qint_b tests/test_spacing.py holds both polarity pairs to the drain
+boxes of the kit's GDS, read with klayout.db: qint's NMOS drain corner at
+(3.565, 1.385) to qint_b's PMOS drain corner at (4.480, 1.905), 1.052 um, and
+qint's PMOS drain corner at (3.615, 2.180) to qint_b's NMOS drain corner at
+(4.720, 1.285), 1.422 um.

@@ -125,12 +125,43 @@ def test_larger_in_both_orders(first, second):
     assert characterise.larger(first, second) == 70.1e-12
 
 
+# GATE's least pulse (s) by (transition ns, rising Q): the falling pulse is the longer
+# at the fast transition, the rising pulse at the slow one
+PULSES = {(0.0186, True): 50e-12, (0.0186, False): 70e-12, (1.263, True): 2.2e-9, (1.263, False): 2.1e-9}
+
+
+def made_up_result(job):
+    """A round result of one latch job, shaped as characterise's job returns it."""
+    kind = job[0]
+    if kind in ("combinational", "clocked"):
+        return {load: {"cell_rise": 100e-12, "rise_transition": 50e-12, "cell_fall": 90e-12,
+                       "fall_transition": 40e-12, "rise_power": 2e-15, "fall_power": 3e-15}
+                for load in characterise.LOADS}
+    if kind in ("setup", "hold"):
+        return 30e-12 if job[3] else 20e-12
+    if kind == "pulse":
+        return PULSES[job[1:]]
+    if kind == "passive":
+        return {(pin, edge): 1e-15 for pin in ("D", "GATE") for edge in ("rise", "fall")}
+    if kind == "inputs":
+        return {pin: {"rise": [1e-15, 2e-15], "fall": [1e-15, 2e-15]} for pin in ("D", "GATE")}
+    if kind == "leakage":
+        return [("!D&!GATE&!Q", 10.0), ("D&!GATE&!Q", 20.0), ("!D&GATE&!Q", 30.0),
+                ("!D&!GATE&Q", 40.0), ("D&!GATE&Q", 50.0), ("D&GATE&Q", 60.0)]
+    raise AssertionError(f"no made-up result for job {job}")
+
+
 def test_pulse_width_takes_the_larger_edge():
-    results = [(("pulse", g, rising), value, 1) for g, rising, value in
-               [(0.0186, True, 50e-12), (0.0186, False, 60e-12), (1.263, True, 2.2e-9), (1.263, False, 2.1e-9)]]
-    by_job = {job: value for job, value, _ in results}
-    width = [characterise.larger(by_job[("pulse", g, True)], by_job[("pulse", g, False)]) for g in (0.0186, 1.263)]
-    assert width == [60e-12, 2.2e-9]
+    results = [(job, made_up_result(job), 1) for job in characterise.jobs()]
+    cell = characterise.liberty_cell("case_latch", 10.0, results)
+    text = liberty.write_library(liberty.Library("case_library", "typ", 25.0, 1.2, [cell]), "test_characterise")
+    table = liberty.table_at(text, "case_latch", "GATE", "GATE", "min_pulse_width", "rise_constraint")
+    widths = dict(zip(table.index_1, table.values[0]))
+    print(f"min_pulse_width of GATE by transition (ns): {widths}", flush=True)
+    assert table.index_2 is None and len(table.values) == 1
+    assert table.index_1 == characterise.PULSE_TRANSITIONS == [0.0186, 1.263]
+    assert widths[0.0186] == pytest.approx(0.07, rel=1e-9)
+    assert widths[1.263] == pytest.approx(2.2, rel=1e-9)
 
 
 # stimulus

@@ -100,6 +100,31 @@ def test_output_refused(change):
         parse_output(STA_OUTPUT.replace(*change), stages=2, bits=1)
 
 
+# routes
+
+REQUEST_ROUTE = next(line for line in STA_OUTPUT.splitlines() if line.startswith("data_valid through req_out "))
+
+
+def changed_route(old, new):
+    """The sta output with the req_out path's through line changed from old to new."""
+    assert REQUEST_ROUTE.count(old) == 1, f"{old!r} is not once in {REQUEST_ROUTE!r}"
+    assert STA_OUTPUT.count(REQUEST_ROUTE) == 1
+    return STA_OUTPUT.replace(REQUEST_ROUTE, REQUEST_ROUTE.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    pytest.param("output_request.delay_3,", "", id="delay_dropped"),
+    pytest.param("delay_2,output_request.delay_3", "delay_3,output_request.delay_2", id="delays_reordered"),
+    pytest.param("stage_0.control,stage_1.request_glue,stage_1.control",
+                 "stage_1.control,stage_1.request_glue,stage_0.control", id="controls_reordered"),
+])
+def test_request_route_refused(old, new):
+    arrivals = parse_output(changed_route(old, new), stages=2, bits=1)
+    print(f"handshake: req_out runs through {','.join(arrivals.through['req_out'])}", flush=True)
+    with pytest.raises(HandshakeError, match="the path to req_out runs through"):
+        check_routes(arrivals, stages=2, bits=1)
+
+
 # margins
 
 def result(request, outputs=(0.6,), setup=0.1):

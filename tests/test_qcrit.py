@@ -120,6 +120,16 @@ def test_no_flip():
     assert result.high == pytest.approx(200e-15)
 
 
+@pytest.mark.parametrize("threshold, flipped", [(195e-15, 1), (199.9e-15, 1), (200.1e-15, 0)])
+def test_flip_near_the_top_prints_flipped(threshold, flipped):
+    """A flip at the top scan point reads above qcrit_dice's 190 fC, so only qcrit_flipped tells it from none."""
+    result = qcrit.search(fake(threshold), PULSE, strike(cell="aster_latch_dice_1", node="x1", state_node="x4"))
+    figures = qcrit.describe(result)
+    print(f"threshold {threshold * 1e15:.1f} fC: {figures['qcrit_fC']} fC, qcrit_flipped = {figures['qcrit_flipped']}")
+    assert figures["qcrit_flipped"] == flipped
+    assert figures["qcrit_fC"] >= 190
+
+
 def test_threshold_just_above_final_lower_end():
     """Finding 1: the confirmation runs at the bracket's ends, so it holds however close the threshold is."""
     first = qcrit.search(fake(6.7e-15), PULSE, strike())
@@ -249,6 +259,42 @@ def test_garbled_status_line_fails(output):
         qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
 
 
+# float() reads these; each group of fields must refuse them
+NON_FINITE = ("nan", "inf", "-inf", "NaN")
+FIELD_GROUPS = {
+    "charge": ("q", "delivered"),
+    "held state": ("q_before", "q_low", "q_high", "state_before", "state_low", "state_high"),
+    "flip": ("q_early", "q_late", "state_early", "state_late"),
+    "struck node": ("node_before", "node_max", "node_min", "node_late"),
+}
+
+
+@pytest.mark.parametrize("group", FIELD_GROUPS)
+@pytest.mark.parametrize("value", NON_FINITE)
+def test_non_finite_value_fails(group, value):
+    for key in FIELD_GROUPS[group]:
+        print(f"{group}: {key}={value}", flush=True)
+        with pytest.raises(qcrit.BenchError, match=f"no finite value for {key}"):
+            qcrit.parse_step(status(**{key: value}), "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+
+
+def test_all_nan_step_fails():
+    """A run whose every value reads nan once passed every guard as "holds"."""
+    values = {key: "nan" for group in FIELD_GROUPS.values() for key in group if key != "q"}
+    with pytest.raises(qcrit.BenchError, match="no finite value"):
+        qcrit.parse_step(status(**values), "scan", 0, 5e-15, TYPICAL, strike(), PULSE)
+
+
+@pytest.mark.parametrize("value", NON_FINITE)
+def test_non_finite_partner_value_fails(value):
+    pair = strike(partner="lo1", partner_polarity=-1)
+    for key in qcrit.PARTNER_KEYS:
+        print(f"partner: {key}={value}", flush=True)
+        with pytest.raises(qcrit.BenchError, match=f"no finite value for {key}"):
+            output = pair_status(**({"partner_delivered": "-5e-15"} | {key: value}))
+            qcrit.parse_step(output, "scan", 0, 5e-15, TYPICAL, pair, PULSE)
+
+
 @pytest.mark.parametrize("delivered, fails", [("5.049e-15", False), ("5.051e-15", True),
                                               ("4.951e-15", False), ("4.949e-15", True), ("-5e-15", True)])
 def test_delivered_charge_tolerance(delivered, fails):
@@ -375,6 +421,42 @@ def test_drive_refuses_a_wrong_input(tmp_path):
         qcrit.deck(CASES / "muller_keeper.spice", strike("x", cell="muller_keeper", state_node="x"), TYPICAL, PULSE)
     with pytest.raises(qcrit.BenchError, match="is a latch"):
         qcrit.deck(REFERENCE, strike(moved="A"), TYPICAL, PULSE)
+
+
+# a latch's state written by its inputs
+
+def pwl_points(line):
+    """(time, level) pairs of a PWL source line."""
+    numbers = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_written_latch_is_opened_then_closed_then_moved(state):
+    from dataclasses import replace
+    target = replace(strike(state=state), written=True)
+    sources, _ = qcrit.drive(["D", "GATE", "Q", "VDD", "VSS"], target, 1.2)
+    gate, data = sources.splitlines()
+    print(f"state {state}: {gate} / {data}")
+    gate_points, data_points = pwl_points(gate), pwl_points(data)
+    # GATE high, then low around its fall time
+    assert gate_points[0][1] == 1.2 and gate_points[-1][1] == 0
+    assert gate_points[-1][0] - qcrit.INPUT_EDGE / 2 == pytest.approx(qcrit.WRITE_GATE_FALL)
+    # D at the state while GATE is high, then the other value
+    assert data_points[0][1] == 1.2 * state and data_points[-1][1] == 1.2 * (1 - state)
+    assert data_points[1][0] > gate_points[-1][0]
+    assert target.at == qcrit.WRITE_STRIKE > data_points[-1][0]
+    assert qcrit.run_folder(target).endswith("_written")
+
+
+def test_written_state_is_for_latches_only():
+    from aster_keeper.library import cell
+    with pytest.raises(qcrit.BenchError, match="inputs always write"):
+        qcrit.strikes("aster_muller2_cascst_1", cell("aster_muller2_cascst_1"), written=True)
+    from dataclasses import replace
+    with pytest.raises(qcrit.BenchError, match="no latch"):
+        qcrit.deck(CASES / "muller_keeper.spice",
+                   replace(strike("x", cell="muller_keeper", state_node="x", moved="A"), written=True), TYPICAL, PULSE)
 
 
 def test_strikes_of_a_celement_cover_both_inputs():

@@ -192,10 +192,11 @@ def test_reference_latch(tmp_path):
 
 
 def test_kit_latch():
+    """qint and the input stack node net4 are drain and source of one PMOS, a 0.13 um gate apart."""
     result = spacing.kit_spacing()
     print(f"sg13g2_dlhq_1: {result.distance} um between {result.nets}", flush=True)
-    assert math.isfinite(result.distance) and result.distance > 0
-    assert result.nets == ("qint", "qint_b")
+    assert result.distance == pytest.approx(0.13, abs=1e-9)
+    assert result.nets == ("qint", "net4")
 
 
 def test_report(tmp_path):
@@ -206,15 +207,28 @@ def test_report(tmp_path):
     assert any(line.startswith("| sg13g2_dlhq_1 | ") for line in table.splitlines())
 
 
+# Drain diffusion (Activ less GatPoly) of the kit's sg13g2_dlhq_1, nm:
+#   qint NMOS, MN5 and MN3, contact (3295, 1155):  x 3130..3565, y 965..1385 (645..1385 from x 3335)
+#   qint PMOS, MP4 and MP6, contact (3385, 2275):  x 3275..3615, y 2180..3180 (to x 3685 from y 2760)
+#   qint_b NMOS, MN7, contacts (4790, 615/1055):   x 4720..5060, y 545..1285
+#   qint_b PMOS, MP7, contact (4550, 1990):        x 4480..4820, y 1905..3025
+# qint NMOS corner (3565, 1385) to qint_b PMOS corner (4480, 1905): 915 by 520
+QINT_N_TO_QINT_B_P = math.hypot(915, 520) / 1000
+# qint PMOS corner (3615, 2180) to qint_b NMOS corner (4720, 1285): 1105 by 895
+QINT_P_TO_QINT_B_N = math.hypot(1105, 895) / 1000
+
+
 def test_collecting_drains_in_both_orders():
     """qint holds 1 and qint_b 0: a negative strike on qint meets an NMOS drain, a positive one on qint_b a PMOS."""
     gds, cdl = spacing.kit_paths()
     forward = spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint", -1), ("qint_b", 1))
     backward = spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint_b", 1), ("qint", -1))
     other = spacing.collecting_spacing(gds, cdl, "sg13g2_dlhq_1", ("qint", 1), ("qint_b", -1))
-    print(f"qint NMOS to qint_b PMOS {forward.distance:.3f} um, qint PMOS to qint_b NMOS {other.distance:.3f} um")
-    assert forward.distance == backward.distance
-    assert forward.distance != other.distance
+    print(f"qint NMOS to qint_b PMOS {forward.distance:.6f} um (drawn {QINT_N_TO_QINT_B_P:.6f}), "
+          f"qint PMOS to qint_b NMOS {other.distance:.6f} um (drawn {QINT_P_TO_QINT_B_N:.6f})", flush=True)
+    assert forward.distance == pytest.approx(QINT_N_TO_QINT_B_P, abs=1e-6)
+    assert backward.distance == pytest.approx(QINT_N_TO_QINT_B_P, abs=1e-6)
+    assert other.distance == pytest.approx(QINT_P_TO_QINT_B_N, abs=1e-6)
     assert forward.distance >= spacing.kit_spacing().distance
 
 

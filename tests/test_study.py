@@ -44,6 +44,9 @@ def test_each_outcome_reaches_the_table(tmp_path, figure, flipped, first, outcom
     ({"qcrit_moved_input": 3}, "names no input"),
     ({"qcrit_moved_input": None}, "lacks qcrit_moved_input"),
     ({"qcrit_fC": 11.6}, "printed 11.6 fC"),
+    ({"qcrit_flipped": "nan"}, "no finite value"),
+    ({"qcrit_state": "inf"}, "no finite value"),
+    ({"qcrit_node_index": "one"}, "does not parse"),
 ])
 def test_garbled_bench_log_fails(tmp_path, change, message):
     lines = printed(11.5649, 1, 0)
@@ -54,6 +57,13 @@ def test_garbled_bench_log_fails(tmp_path, change, message):
             lines[name] = value
     run = signoff_run(tmp_path, 11.5649, lines)
     with pytest.raises(study.StudyError, match=message):
+        study.from_signoff(run, BENCH, CELL, CORNER)
+
+
+@pytest.mark.parametrize("figure", ["nan", "inf"])
+def test_non_finite_signoff_value_fails(tmp_path, figure):
+    run = signoff_run(tmp_path, figure, printed(11.5649, 1, 0))
+    with pytest.raises(study.StudyError, match="not finite"):
         study.from_signoff(run, BENCH, CELL, CORNER)
 
 
@@ -98,3 +108,52 @@ def test_table_gives_ratios_on_the_same_netlist():
     print(text)
     assert "| aster_latch_st_1 | schematic | 23.42 | in1 | - | 1 | - | 0.200 | 43.55 | 2.00 | 1.20 |" in text
     assert "| aster_latch_st_1 | extracted | 17.34 | in1 | - | 1 | - | 0.200 | 43.55 | 1.50 | 1.20 |" in text
+
+
+# written against operating-point states
+
+def least_row(figure, flipped=1, node="nq"):
+    return {"qcrit_fC": figure, "qcrit_flipped": flipped, "node": node, "polarity": "-", "state": 0,
+            "outcome": "flip" if flipped else "none", "moved": None}
+
+
+@pytest.mark.parametrize("held, written, ratio", [
+    (least_row(16.306), least_row(15.896), "0.975"),
+    (least_row(15.896), least_row(16.306), "1.026"),
+    (least_row(200, 0), least_row(200, 0), "-"),
+    (least_row(16.306), least_row(200, 0), ">= 1"),
+    (least_row(200, 0), least_row(16.306), "<= 1"),
+])
+def test_written_table_ratio(held, written, ratio):
+    text = study.written_table([("aster_latch_cascst_1", "schematic", CORNER, held, written)], ["case"])
+    row = next(line for line in text.splitlines() if line.startswith("| aster_latch_cascst_1 "))
+    print(row)
+    assert row.rstrip(" |").endswith(ratio)
+
+
+def saved_result(out, netlist, corner, cell, written, held):
+    path = study.result_path(out, netlist, corner, cell, written)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"held": held, "least": least_row(15.0)}))
+
+
+def test_written_rows_read_both_kinds(tmp_path):
+    for netlist in study.NETLISTS:
+        saved_result(tmp_path, netlist, CORNER, CELL, False, "operating point")
+        saved_result(tmp_path, netlist, CORNER, CELL, True, "written")
+    rows = study.written_rows(tmp_path, [CELL], [CORNER])
+    assert [(row[0], row[1]) for row in rows] == [(CELL, "schematic"), (CELL, "extracted")]
+
+
+def test_written_rows_missing_result_fails(tmp_path):
+    saved_result(tmp_path, "schematic", CORNER, CELL, False, "operating point")
+    with pytest.raises(study.StudyError, match="--written"):
+        study.written_rows(tmp_path, [CELL], [CORNER])
+
+
+def test_written_rows_refuse_the_other_kind(tmp_path):
+    for netlist in study.NETLISTS:
+        saved_result(tmp_path, netlist, CORNER, CELL, False, "operating point")
+        saved_result(tmp_path, netlist, CORNER, CELL, True, "operating point")
+    with pytest.raises(study.StudyError, match="not by written"):
+        study.written_rows(tmp_path, [CELL], [CORNER])

@@ -2,8 +2,8 @@
 
 aster-keeper is a cell library for IHP SG13G2 and the Python tool that draws it. Its cells are
 upset-hardened latches and Muller C-elements, drawn as double-height layouts (two 3.78 um rows,
-VSS on both outer rails, VDD on the shared middle rail). Each cell has a schematic written by
-hand, a layout generator, and the views a block needs. The cells are extracted, simulated in
+VSS on both outer rails, VDD on the shared middle rail). Each cell has a schematic written apart
+from its layout, a layout generator, and the views a block needs. The cells are extracted, simulated in
 ngspice and compared on critical charge, timing, power and area with the kit's own latch,
 sg13g2_dlhq_1.
 
@@ -23,8 +23,11 @@ library's cells are from the benches qcrit_ref, qcrit_st, qcrit_cascst, qcrit_di
 `signoff run signoff/aster.toml` on 2026-12-20, those of sg13g2_dlhq_1 from `make study` the
 same day; the sizes are from `make study`. study/ holds the tables, with each cell's critical
 charge and area over aster_latch_ref_1's, the DICE copy with one cross-coupling cut (a fault
-that signoff's `faults` check catches), and the two-node strikes on the sensitive pairs of
-aster_latch_dice_1 and sg13g2_dlhq_1.
+that signoff's `faults` check catches), the two-node strikes on the sensitive pairs of
+aster_latch_dice_1 and sg13g2_dlhq_1, and each latch's critical charge with its state written by
+its own inputs beside the operating point's (`make written`; doc/qcrit.rst). These figures hold
+the state from an operating point, as the specification's rows do; written, the cascode ST
+latch gives 15.96 / 12.97 fC and sg13g2_dlhq_1 8.70 / 6.89 fC.
 
 | cell | GATE to Q, rise / fall | setup, D rise / fall |
 | --- | --- | --- |
@@ -61,8 +64,8 @@ On a fresh machine you need two commands:
     make test       # the tests
 
 Both create `.venv` (Python 3.11, pinned packages from pyproject.toml) on first use. The
-kit must be in `$PDK_ROOT/ihp-sg13g2`. Set `PDK=ihp-sg13g2` when you run ngspice by hand,
-because this machine's default is sky130A; the Makefile sets it for you.
+kit must be in `$PDK_ROOT/ihp-sg13g2`. The Makefile exports `PDK=ihp-sg13g2`, which the kit's
+ngspice start-up file reads; set it in your shell when you run ngspice outside make.
 
 | target | does |
 | --- | --- |
@@ -77,13 +80,15 @@ because this machine's default is sky130A; the Makefile sets it for you.
 | `make block` | the Muller-pipeline block through ORFS into build/block, its checks and doc/block.png |
 | `make gate-level` | the block's gate-level bench in Icarus Verilog, on the source and the routed netlist |
 | `make handshake` | the output request after the slowest data, and each latch's setup, on the routed block at both corners |
+| `make handshake-paths` | rewrites tests/cases/handshake_paths_typ_1p20V_25C.txt, the two handshake paths stage by stage, which tests/test_path_sum.py sums from the Liberty tables |
+| `make written` | after `make study`: every latch's critical charge with its state written by D and GATE, in study/qcrit_written.md |
 | `make signoff` | `signoff run signoff/aster.toml`, whole (after `make views block`) |
 
 ## Views
 
 | view | file |
 | --- | --- |
-| schematic and CDL | cells/NAME.spice, written by hand |
+| schematic and CDL | cells/NAME.spice, written apart from the layout generator |
 | layout | build/gds/NAME.gds, from aster_keeper/layout/NAME.py (`make gds`; never committed) |
 | LEF | lef/NAME.lef, lef/aster_site.lef |
 | Liberty | lib/aster_typ_1p20V_25C.lib, lib/aster_slow_1p08V_125C.lib (the C-elements by a statetable) |

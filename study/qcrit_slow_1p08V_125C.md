@@ -3,8 +3,8 @@
 
 | cell | netlist | least Qcrit (fC) | node | polarity | state | moved input | least node spacing (um) | area (um2) | Qcrit / aster_latch_ref_1 | area / aster_latch_ref_1 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dlhq_1 | schematic | 6.95 | qint | - | 1 | - | 0.795 | 30.84 | 0.77 | 0.85 |
-| sg13g2_dlhq_1 | extracted | 7.07 | qint | - | 1 | - | 0.795 | 30.84 | 0.78 | 0.85 |
+| sg13g2_dlhq_1 | schematic | 6.95 | qint | - | 1 | - | 0.130 | 30.84 | 0.77 | 0.85 |
+| sg13g2_dlhq_1 | extracted | 7.07 | qint | - | 1 | - | 0.130 | 30.84 | 0.78 | 0.85 |
 | aster_latch_ref_1 | schematic | 9.04 | in1 | - | 1 | - | 0.130 | 36.29 | 1.00 | 1.00 |
 | aster_latch_ref_1 | extracted | 9.08 | in1 | - | 1 | - | 0.130 | 36.29 | 1.00 | 1.00 |
 | aster_latch_st_1 | schematic | 11.66 | nq | - | 0 | - | 0.130 | 43.55 | 1.29 | 1.20 |
@@ -20,7 +20,6 @@
 
 Runs:
 
-- schematic rows and the extracted rows of sg13g2_dlhq_1: `aster-keeper qcrit` (make study on 2026-12-20)
-- extracted rows of aster_latch_cascst_1, aster_latch_dice_1, aster_latch_ref_1, aster_latch_st_1, aster_muller2_cascst_1: benches qcrit_cascst (aster_latch_cascst_1), qcrit_dice (aster_latch_dice_1), qcrit_ref (aster_latch_ref_1), qcrit_st (aster_latch_st_1), qcrit_celement (aster_muller2_cascst_1) of `signoff run signoff/aster.toml`, read from its spec/values.csv and each bench's log
+- schematic rows and the extracted rows of sg13g2_dlhq_1, aster_latch_ref_1, aster_latch_st_1, aster_latch_cascst_1, aster_latch_dice_1, aster_muller2_cascst_1: `aster-keeper qcrit` (make study on 2026-12-20)
 - node spacing: `aster-keeper spacing` on the GDS of `make gds`; area: the cells' prBoundary in the same GDS and in the kit's
 - rows of aster_latch_dice_1, fault copy dice_cut: `aster-keeper qcrit-fault` (make study on 2026-12-20), on copies of aster_latch_dice_1's schematic and generator with tests/faults/dice_cut.patch applied, drawn and extracted by `signoff extract` in build/fault/dice_cut
