@@ -54,6 +54,9 @@ QUICK = 0.05               # transition of the edges that only lead up to a meas
 MAX_STEP = 50e-12          # largest time step of every transient (s)
 LEAD = 0.2e-9              # quiet time before the first edge of a transient (s)
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+SETTLE_PER_PF = 20e-9      # time that a window with an output edge adds for each pF of load (s)
+SETTLED_SHARE = 0.01       # a window ends with its current, less leakage, within this share of its mean
+END_SPAN = 50e-12          # the current at a window's end is the mean over this last stretch (s)
 PROBES = ("v(d)", "v(gate)", "v(q)", "i(vsupply)", "i(vdata)", "i(vclock)")
 
 
@@ -168,16 +171,80 @@ def phase(transition):
     return 2e-9 + 3 * transition / 0.6
 
 
+def output_phase(transition, load_pf):
+    """Time between events where Q moves: phase() and the settling of Q under its load (s).
+
+    Q's 20 to 80% time under 108 fF at slow_1p08V_125C is about 0.7 ns; a
+    window that opens before its current has died away takes the previous
+    edge's tail as its own, so each pF of load adds SETTLE_PER_PF.
+    """
+    return phase(transition) + SETTLE_PER_PF * load_pf
+
+
 # energy
 # A rising Q draws its load's C V2 from the supply, half stored and half spent in the
 # pull-up; rise_power is what is left, and fall_power is all that a falling Q draws.
-# Each window runs from the start of its input edge to the start of the next edge, so
-# the output has settled inside it.
+# Each window runs from the start of its input edge to the start of the next edge. The
+# supply current of the state held at the window's end, at its own operating point (the
+# leakage job's), is taken off over the whole window when the Liberty is assembled. In
+# a window where Q moves, the current left at the window's end beyond that leakage must
+# lie within SETTLED_SHARE of the window's mean current, or a node is still moving and
+# the cell fails. A window where Q holds (an input edge's own energy) is measured the
+# same way, and where its end lies past that share the characteriser says so and goes
+# on: aster_latch_cascst_1's stack nodes charge in subthreshold after such an edge,
+# with a tail that stays near 1% of the window's mean current at any window length.
 
-def supply_energy(wave, vdd, start, stop):
-    """Energy the supply delivers in a window, less its standing current before the window."""
-    standing = waves.value_at(wave, "i(vsupply)", start)
-    return -vdd * (waves.integral(wave, "i(vsupply)", start, stop) - standing * (stop - start))
+@dataclass(frozen=True)
+class Window:
+    """The supply's energy in one window, before the held state's leakage is taken off."""
+    energy: float          # J, less the load's C V2 where Q rises
+    duration: float        # s
+    state: str             # the state held at the window's end, as a Liberty condition
+    end_current: float     # mean supply current over the window's last END_SPAN (A, as ngspice signs it)
+    mean_current: float    # mean magnitude of the supply current over the window (A)
+    where: str             # the window's edge, for messages
+    output_moves: bool = True  # Q moves in the window; False for an input edge that leaves Q as it is
+
+
+def window(wave, vdd, start, stop, state, where, load_energy=0.0, output_moves=True) -> Window:
+    """One energy window of a transient."""
+    if stop - start <= END_SPAN:
+        raise CharacteriseError(f"{where}: the window of {(stop - start) * 1e12:.1f} ps is too short to read its end")
+    magnitude = waves.Waves(wave.time, {"abs": [abs(value) for value in wave["i(vsupply)"]]})
+    return Window(energy=-vdd * waves.integral(wave, "i(vsupply)", start, stop) - load_energy,
+                  duration=stop - start, state=state,
+                  end_current=waves.integral(wave, "i(vsupply)", stop - END_SPAN, stop) / END_SPAN,
+                  mean_current=waves.integral(magnitude, "abs", start, stop) / (stop - start), where=where,
+                  output_moves=output_moves)
+
+
+def net_energy(found: Window, supply: dict, vdd) -> float:
+    """A window's energy less its held state's leakage over it (J); fails where the window has not settled.
+
+    supply maps each held state to its supply current at the operating point (A, as ngspice signs it).
+    """
+    if not isinstance(found, Window):
+        raise CharacteriseError(f"an energy must be a measured window, not {found!r}")
+    left = end_share(found, supply)
+    if left > SETTLED_SHARE:
+        message = (f"{found.where}: {left:.2%} of the window's mean current still flows at its end beyond the "
+                   f"leakage of {found.state}")
+        if found.output_moves:
+            raise CharacteriseError(f"{message}, more than {SETTLED_SHARE:.0%}; a node is still moving")
+        print(f"  note: {message}; Q holds in this window, so it stands", flush=True)
+    return found.energy + vdd * supply[found.state] * found.duration
+
+
+def end_share(found: Window, supply: dict) -> float:
+    """The current left at a window's end beyond its held state's leakage, as a share of its mean current."""
+    if found.state not in supply:
+        raise CharacteriseError(f"{found.where}: no operating point of the state {found.state} held at its end")
+    return abs(found.end_current - supply[found.state]) / found.mean_current
+
+
+def latch_state(data: int, clock: int, stored: int) -> str:
+    """A latch's held state as the leakage job names it."""
+    return f"{'' if data else '!'}D&{'' if clock else '!'}GATE&{'' if stored else '!'}Q"
 
 
 def begin(edge: Edge):
@@ -190,25 +257,27 @@ def begin(edge: Edge):
 def combinational(bench: Bench, transition_ns, load_pf):
     """D to Q with GATE high: both edges in one transient."""
     t, vdd = transition_ns * 1e-9, bench.vdd
-    span = phase(t)
+    span = output_phase(t, load_pf)
     rise, fall = Edge("d", LEAD + span / 2, True, t), Edge("d", LEAD + 1.5 * span, False, t)
     stop = LEAD + 2.5 * span
     wave = bench.run(0, [rise, fall], 1, [], load_pf, stop)
     load_energy = load_pf * 1e-12 * vdd ** 2
+    where = f"{bench.cell} D to Q at {transition_ns} ns and {load_pf} pF"
     return {
         "cell_rise": waves.delay(wave, "v(d)", "v(q)", vdd, True, True, begin(rise)),
         "rise_transition": waves.slew(wave, "v(q)", vdd, True, begin(rise)),
         "cell_fall": waves.delay(wave, "v(d)", "v(q)", vdd, False, False, begin(fall)),
         "fall_transition": waves.slew(wave, "v(q)", vdd, False, begin(fall)),
-        "rise_power": supply_energy(wave, vdd, begin(rise), begin(fall)) - load_energy,
-        "fall_power": supply_energy(wave, vdd, begin(fall), stop - 10e-12),
+        "rise_power": window(wave, vdd, begin(rise), begin(fall), latch_state(1, 1, 1), f"{where}, rise",
+                             load_energy),
+        "fall_power": window(wave, vdd, begin(fall), stop - 10e-12, latch_state(0, 1, 0), f"{where}, fall"),
     }
 
 
 def clocked(bench: Bench, transition_ns, load_pf):
     """GATE rising to Q, with D already at the new value: a rising and a falling Q in one transient."""
     t, vdd, quick = transition_ns * 1e-9, bench.vdd, QUICK * 1e-9
-    span = phase(t)
+    span = output_phase(t, load_pf)
     # GATE high with D low stores 0; close; D rises; open: Q rises. Then the same for a fall.
     gate_edges = [Edge("gate", LEAD, False, quick), Edge("gate", LEAD + span, True, t),
                   Edge("gate", LEAD + 2 * span, False, quick), Edge("gate", LEAD + 3 * span, True, t)]
@@ -217,13 +286,15 @@ def clocked(bench: Bench, transition_ns, load_pf):
     wave = bench.run(0, data_edges, 1, gate_edges, load_pf, stop)
     open_rise, open_fall = gate_edges[1], gate_edges[3]
     load_energy = load_pf * 1e-12 * vdd ** 2
+    where = f"{bench.cell} GATE to Q at {transition_ns} ns and {load_pf} pF"
     return {
         "cell_rise": waves.delay(wave, "v(gate)", "v(q)", vdd, True, True, begin(open_rise)),
         "rise_transition": waves.slew(wave, "v(q)", vdd, True, begin(open_rise)),
         "cell_fall": waves.delay(wave, "v(gate)", "v(q)", vdd, True, False, begin(open_fall)),
         "fall_transition": waves.slew(wave, "v(q)", vdd, False, begin(open_fall)),
-        "rise_power": supply_energy(wave, vdd, begin(open_rise), begin(gate_edges[2])) - load_energy,
-        "fall_power": supply_energy(wave, vdd, begin(open_fall), stop - 10e-12),
+        "rise_power": window(wave, vdd, begin(open_rise), begin(gate_edges[2]), latch_state(1, 1, 1),
+                             f"{where}, rise", load_energy),
+        "fall_power": window(wave, vdd, begin(open_fall), stop - 10e-12, latch_state(0, 1, 0), f"{where}, fall"),
     }
 
 
@@ -370,11 +441,28 @@ def pulse_search(bench: Bench, clock_ns, rising: bool, reference: float):
             return math.inf
         return delay_margin(late, reference)
 
-    # A pulse is no shorter than its own edges; the search's first point is that one again.
+    return least_pulse(margin, ramp)
+
+
+def least_pulse(margin, ramp) -> "Constraint":
+    """Least pulse width at which margin() is at most 0, searched from the ramp's own width up.
+
+    A pulse is no shorter than its own edges, so the search's floor is the
+    ramp; where the cell already works there, the result is that floor,
+    marked as a bound.
+    """
     shortest = margin(ramp)
     if shortest <= 0:
-        return ramp
-    return boundary(lambda width: shortest if width == ramp else margin(width), ramp, ramp + 3e-9)
+        return Constraint(ramp, floor=True)
+    return Constraint(boundary(lambda width: shortest if width == ramp else margin(width), ramp, ramp + 3e-9))
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A constraint search's result (s). At its floor the cell already works at the narrowest pulse that the
+    ramps allow, so the value is an upper bound on the cell's true least pulse, not a boundary."""
+    value: float
+    floor: bool = False
 
 
 def larger(first, second):
@@ -435,34 +523,50 @@ def passive_energy(bench: Bench, transition_ns):
     data = [Edge("d", LEAD + span / 2, True, t), Edge("d", LEAD + 2 * span, False, t)]
     stop = LEAD + 2.5 * span
     wave = bench.run(0, data, 1, gate, LOADS[0], stop)
-    for name, edge, until in (("rise", data[0], begin(gate[1])), ("fall", data[1], stop - 10e-12)):
+    for name, edge, until, state in (("rise", data[0], begin(gate[1]), latch_state(1, 0, 0)),
+                                     ("fall", data[1], stop - 10e-12, latch_state(0, 0, 1))):
         stored = waves.value_at(wave, "v(q)", begin(edge))
         if (stored > vdd / 2) != (name == "fall"):
             raise CharacteriseError(f"{bench.cell} does not store {int(name == 'fall')} before D's {name}")
-        found[("D", name)] = supply_energy(wave, vdd, begin(edge), until)
+        found[("D", name)] = window(wave, vdd, begin(edge), until, state, f"{bench.cell} D {name} at "
+                                    f"{transition_ns} ns, closed", output_moves=False)
     edges = [Edge("gate", LEAD + span / 2, False, t), Edge("gate", LEAD + 1.5 * span, True, t)]
     stop = LEAD + 2.5 * span
     wave = bench.run(0, [], 1, edges, LOADS[0], stop)
-    for name, edge, until in (("fall", edges[0], begin(edges[1])), ("rise", edges[1], stop - 10e-12)):
-        found[("GATE", name)] = supply_energy(wave, vdd, begin(edge), until)
+    for name, edge, until, state in (("fall", edges[0], begin(edges[1]), latch_state(0, 0, 0)),
+                                     ("rise", edges[1], stop - 10e-12, latch_state(0, 1, 0))):
+        found[("GATE", name)] = window(wave, vdd, begin(edge), until, state,
+                                       f"{bench.cell} GATE {name} at {transition_ns} ns, Q equal to D",
+                                       output_moves=False)
     return found
 
 
 def leakage(bench: Bench):
-    """Static power from all sources in each state of D, GATE and Q (pW), at the operating point."""
-    found = []
+    """Each state of D, GATE and Q at its operating point: static power from all sources (pW) and supply current.
+
+    Returns {"states": [(when, pW)], "supply": {when: A}}; the supply
+    currents are what the energy windows take off.
+    """
+    states, supply = [], {}
     for stored in (0, 1):
         for clock in (0, 1):
             for data in (0, 1):
                 if clock and data != stored:
                     continue
-                when = f"{'' if data else '!'}D&{'' if clock else '!'}GATE&{'' if stored else '!'}Q"
-                found.append((when, state_leakage(bench, data, clock, stored, when)))
-    return found
+                when = latch_state(data, clock, stored)
+                power, supply[when] = operating_point(bench, data, clock, stored, when)
+                states.append((when, power))
+    return {"states": states, "supply": supply}
 
 
 def state_leakage(bench: Bench, first: int, second: int, stored: int, when: str) -> float:
-    """Static power from all sources in one state (pW): the operating point of its own deck.
+    """Static power from all sources in one state (pW), at its operating point."""
+    return operating_point(bench, first, second, stored, when)[0]
+
+
+def operating_point(bench: Bench, first: int, second: int, stored: int, when: str):
+    """Static power from all sources (pW) and the supply's current (A) in one state: the operating point of its
+    own deck.
 
     A transient leaves stack nodes that a device charges in its
     subthreshold region still settling nanoseconds later, so the state is
@@ -486,7 +590,7 @@ def state_leakage(bench: Bench, first: int, second: int, stored: int, when: str)
         raise CharacteriseError(f"{bench.cell} does not hold {stored} in state {when}: "
                                 f"Q is {q:.3f} V at the operating point")
     power = -vdd * supply - first * vdd * first_current - second * vdd * second_current
-    return power * 1e12
+    return power * 1e12, supply
 
 
 def leak_line(output: str, when: str):
@@ -552,6 +656,9 @@ def _run_job(job, name, bench, cell, corner):
         _, g, rising = job
         reference = clocked(bench, g, LOADS[0])["cell_rise" if rising else "cell_fall"]
         result = pulse_search(bench, g, rising, reference)
+        if result.floor:
+            print(f"  {cell} {corner.name}: {name}: the search ended at its floor, the narrowest pulse that "
+                  f"{g} ns edges allow ({result.value * 1e9:.3f} ns); min_pulse_width there is a bound", flush=True)
     elif kind == "passive":
         result = passive_energy(bench, job[1])
     elif kind == "inputs":
@@ -585,18 +692,28 @@ def _table(rows, columns, value):
                          [[value(r, c) for c in columns] for r in rows] if columns is not None else [[value(r, None) for r in rows]])
 
 
-def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
-    """The Liberty cell of a latch from its jobs' results (units: ns, pF, pJ, pW)."""
+# internal power of the input pins: only the edges that leave Q unchanged, since an edge that moves Q is
+# priced by the output arc, and OpenSTA adds an input group at its pin's full activity on top of it
+D_UNCHANGED = "!GATE"
+GATE_RISE_UNCHANGED = "D&Q | !D&!Q"
+
+
+def liberty_cell(cell: str, area: float, results, vdd: float) -> "liberty.Cell":
+    """The Liberty cell of a latch from its jobs' results at a supply of vdd (units: ns, pF, pJ, pW)."""
     by_job = {job: result for job, result, _ in results}
     ns, pj, pf = 1e9, 1e12, 1e12
+    held = by_job[("leakage",)]
+
+    def energy(found):
+        return net_energy(found, held["supply"], vdd)
 
     def delay_tables(kind):
         return {name: _table(TRANSITIONS, LOADS, lambda t, l: by_job[(kind, t)][l][name] * ns)
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 
     def power(kind):
-        rise = _table(TRANSITIONS, LOADS, lambda t, l: by_job[(kind, t)][l]["rise_power"] * pj)
-        fall = _table(TRANSITIONS, LOADS, lambda t, l: by_job[(kind, t)][l]["fall_power"] * pj)
+        rise = _table(TRANSITIONS, LOADS, lambda t, l: energy(by_job[(kind, t)][l]["rise_power"]) * pj)
+        fall = _table(TRANSITIONS, LOADS, lambda t, l: energy(by_job[(kind, t)][l]["fall_power"]) * pj)
         return rise, fall
 
     def constraint(kind):
@@ -605,10 +722,12 @@ def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
                 for rising in (True, False)}
 
     width = liberty.Table(list(PULSE_TRANSITIONS), None,
-                          [[larger(by_job[("pulse", g, True)], by_job[("pulse", g, False)]) * ns for g in PULSE_TRANSITIONS]])
+                          [[larger(by_job[("pulse", g, True)].value, by_job[("pulse", g, False)].value) * ns
+                            for g in PULSE_TRANSITIONS]])
 
     def passive(pin, edge):
-        return liberty.Table(list(TRANSITIONS), None, [[by_job[("passive", t)][(pin, edge)] * pj for t in TRANSITIONS]])
+        return liberty.Table(list(TRANSITIONS), None,
+                             [[energy(by_job[("passive", t)][(pin, edge)]) * pj for t in TRANSITIONS]])
 
     capacitance = by_job[("inputs",)]
 
@@ -624,11 +743,13 @@ def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
     d = liberty.Pin("D", "input", max_transition=TRANSITIONS[-1], **capacitances("D"),
                     timing=[liberty.TimingArc("GATE", "setup_falling", None, constraint("setup")),
                             liberty.TimingArc("GATE", "hold_falling", None, constraint("hold"))],
-                    power=[liberty.PowerArc(None, "!GATE", passive("D", "rise"), passive("D", "fall"))])
+                    power=[liberty.PowerArc(None, D_UNCHANGED, passive("D", "rise"), passive("D", "fall"))])
+    # GATE's fall never moves Q; its rise moves Q unless Q already equals D
     gate = liberty.Pin("GATE", "input", clock=True, max_transition=TRANSITIONS[-1], **capacitances("GATE"),
                        timing=[liberty.TimingArc("GATE", "min_pulse_width", None, {"rise_constraint": width})],
-                       power=[liberty.PowerArc(None, None, passive("GATE", "rise"), passive("GATE", "fall"))])
-    states = by_job[("leakage",)]
+                       power=[liberty.PowerArc(None, None, None, passive("GATE", "fall")),
+                              liberty.PowerArc(None, GATE_RISE_UNCHANGED, passive("GATE", "rise"), None)])
+    states = held["states"]
     mean_leakage = sum(value for _, value in states) / len(states)
     return liberty.Cell(cell, area, [q, d, gate], states, mean_leakage, latch=("D", "GATE"))
 
@@ -639,8 +760,8 @@ def library(corner, cells) -> "liberty.Library":
 
     def cell(name, area, results):
         if results and results[0][0][0].startswith("celement"):
-            return muller.liberty_cell(name, area, results)
-        return liberty_cell(name, area, results)
+            return muller.liberty_cell(name, area, results, corner.vdd)
+        return liberty_cell(name, area, results, corner.vdd)
 
     return liberty.Library(f"aster_{corner.name}", corner.process, corner.temp, corner.vdd,
                            [cell(name, area, results) for name, area, results in cells])

@@ -53,6 +53,29 @@ def command_qcrit_signoff(args):
     study.signoff_bench(args.cell)
 
 
+def command_hysteresis(args):
+    from aster_keeper import hysteresis, spec
+    corners = [c.name for c in spec.corners()] if args.corner == "all" else [args.corner]
+    netlists = ["file"] if args.netlist_file else args.netlist
+    rows = []
+    for netlist in netlists:
+        for corner in corners:
+            for name in args.cells or list(hysteresis.TRIGGERS):
+                found = hysteresis.measure(name, netlist, corner, args.netlist_file, args.ramp_us * 1e-6,
+                                           args.label if args.netlist_file else None)
+                rows.append((name, args.label if args.netlist_file else netlist, corner, found.figures()))
+    print("| cell | netlist | corner | rise (mV) | fall (mV) | hysteresis (mV) |", flush=True)
+    print("| --- | --- | --- | --- | --- | --- |", flush=True)
+    for name, netlist, corner, figures in rows:
+        print(f"| {name} | {netlist} | {corner} | {figures['threshold_rise_mV']:.2f} | "
+              f"{figures['threshold_fall_mV']:.2f} | {figures['hysteresis_mV']:.2f} |", flush=True)
+
+
+def command_hysteresis_signoff(args):
+    from aster_keeper import hysteresis
+    hysteresis.signoff_bench(args.cell)
+
+
 def command_qcrit_tables(args):
     import json
     from aster_keeper import size, spacing, spec, study
@@ -279,6 +302,21 @@ def main(argv=None):
     signoff_parser = sub.add_parser("qcrit-signoff", help="signoff's bench: least critical charge on its netlist")
     signoff_parser.add_argument("cell")
     signoff_parser.set_defaults(run=command_qcrit_signoff)
+    from aster_keeper import hysteresis
+    hysteresis_parser = sub.add_parser("hysteresis", help="Schmitt-trigger thresholds and hysteresis of cells")
+    hysteresis_parser.add_argument("cells", nargs="*", help=f"default: {' '.join(hysteresis.TRIGGERS)}")
+    hysteresis_parser.add_argument("--netlist", nargs="+", default=["schematic", "extracted"],
+                                   choices=["schematic", "extracted"])
+    hysteresis_parser.add_argument("--netlist-file", default=None, help="a netlist of the cell, such as a fault copy's")
+    hysteresis_parser.add_argument("--label", default="file", help="the name of --netlist-file in the printout")
+    hysteresis_parser.add_argument("--corner", default="all")
+    hysteresis_parser.add_argument("--ramp-us", type=float, default=hysteresis.RAMP_S * 1e6,
+                                   help="each half of the ramp (us)")
+    hysteresis_parser.set_defaults(run=command_hysteresis)
+    hysteresis_signoff = sub.add_parser("hysteresis-signoff", help="signoff's bench: trigger thresholds and "
+                                        "hysteresis on its netlist")
+    hysteresis_signoff.add_argument("cell")
+    hysteresis_signoff.set_defaults(run=command_hysteresis_signoff)
     tables = sub.add_parser("qcrit-tables", help="write the study's critical-charge tables")
     tables.add_argument("--out", default="build/qcrit")
     tables.add_argument("--gds", default="build/gds")

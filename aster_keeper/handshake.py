@@ -313,19 +313,28 @@ def run_sta(script: Path, prefix: str, corner: str, netlist: Path, spef: Path, l
     view = folder / f"aster_{corner}_transparent.lib"
     view.write_text(transparent_view(liberty, cells, f"Transparent view of {liberty_path} for STA only, "
                                                      f"written by {writer}; do not edit."))
-    environment = dict(os.environ, **{f"{prefix}_KIT_LIBERTY": str(kit), f"{prefix}_LIBERTY": str(view.resolve()),
-                                      f"{prefix}_NETLIST": str(netlist), f"{prefix}_SPEF": str(spef)})
+    variables = {f"{prefix}_KIT_LIBERTY": str(kit), f"{prefix}_LIBERTY": str(view.resolve()),
+                 f"{prefix}_NETLIST": str(netlist), f"{prefix}_SPEF": str(spef)}
+    return sta_script(script, variables, folder, error, corner)
+
+
+STA_SECONDS = 600  # only turns a hung sta into a failure
+
+
+def sta_script(script: Path, variables: dict, folder: Path, error=HandshakeError, label="sta") -> str:
+    """sta running a script in folder with these environment variables; its output, kept in folder/sta.log."""
     command = ["sta", "-no_init", "-exit", str(script)]
     try:
-        done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(command, cwd=folder, env=dict(os.environ, **variables), capture_output=True, text=True,
+                              timeout=STA_SECONDS)
     except subprocess.TimeoutExpired:
-        raise error(f"{corner}: sta ran over 600 s") from None
-    log = folder / "sta.log"
+        raise error(f"{label}: sta ran over {STA_SECONDS} s") from None
+    log = Path(folder) / "sta.log"
     log.write_text(done.stdout + done.stderr)
     # sta reports its warnings and errors on stdout; anything on stderr is a failure too
     if done.returncode != 0 or done.stderr.strip():
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
-        raise error(f"{corner}: sta failed (exit {done.returncode}); {log} ends:\n{tail}")
+        raise error(f"{label}: sta failed (exit {done.returncode}); {log} ends:\n{tail}")
     return done.stdout
 
 

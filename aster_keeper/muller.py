@@ -13,23 +13,25 @@ Two kinds of C-element are served, each described by its record in KINDS:
   rise. Q rises when A and BP are both high, falls when A is low, and holds
   while A is high and BP low.
 
-Every input raises Q only with the other input high; an input that lowers Q
-(both of the symmetric kind's, A of the asymmetric) lowers it only with the
-other input low. Each arc is measured in one transient that starts with both
-inputs low, raises the other input (Q holds 0), raises the moving input (Q
-rises) and, for an input that lowers Q, lowers the other input (Q holds 1)
-and lowers the moving input (Q falls). Liberty describes the cell with a
-statetable over its inputs and an internal node IQ, and gives each input a
-timing group for the rise of Q when the other input is high and Q low and,
-for an input that lowers Q, one for the fall when the other input is low and
-Q high.
+Every input raises Q only with the other input high. An input that lowers Q
+lowers it in the side states that the statetable allows: each of the
+symmetric kind's inputs with the other input low, the asymmetric kind's A
+with BP low and with BP high. Each arc is measured in one transient that
+starts with both inputs low, raises the other input (Q holds 0), raises the
+moving input (Q rises) and, for a fall with the other input low, lowers the
+other input (Q holds 1) and then the moving input (Q falls); a fall with the
+other input high takes a second transient that lowers the moving input at
+once. Liberty describes the cell with a statetable over its inputs and an
+internal node IQ, and gives each input a timing group for the rise of Q when
+the other input is high and Q low, and one for each side state in which it
+lowers Q.
 """
 
 from dataclasses import dataclass
 
 from aster_keeper import liberty, waves
-from aster_keeper.characterise import (LEAD, LOADS, QUICK, TRANSITIONS, Bench, CharacteriseError, Edge, begin, phase,
-                                       pin_capacitance, state_leakage, supply_energy)
+from aster_keeper.characterise import (LEAD, LOADS, QUICK, TRANSITIONS, Bench, CharacteriseError, Edge, begin,
+                                       net_energy, operating_point, output_phase, phase, pin_capacitance, window)
 
 # statetable symbols: input and state levels, and the next state
 LEVELS = {"L": (0,), "H": (1,), "-": (0, 1)}
@@ -60,9 +62,18 @@ class Kind:
         """The side state of an input's rise of Q: the other input high and Q low."""
         return f"{self.other(pin)}&!Q"
 
-    def fall_when(self, pin):
-        """The side state of an input's fall of Q: the other input low and Q high."""
-        return f"!{self.other(pin)}&Q"
+    def fall_sides(self, pin):
+        """The other input's levels with which this input's fall lowers a held 1, from the statetable."""
+        return tuple(side for side in (0, 1) if self.next_state(self.levels(pin, 1, side), 1) == 1
+                     and self.next_state(self.levels(pin, 0, side), 1) == 0)
+
+    def fall_when(self, pin, side=0):
+        """The side state of an input's fall of Q: the other input at side and Q high."""
+        return f"{'' if side else '!'}{self.other(pin)}&Q"
+
+    def levels(self, pin, level, side):
+        """(first input, second input) with this input at level and the other at side."""
+        return (level, side) if pin == self.pins[0] else (side, level)
 
     def drive(self, pin, moving_edges, other_edges):
         """(first input's edges, second input's edges)."""
@@ -117,10 +128,15 @@ def bench_kind(bench: Bench) -> Kind:
 
 
 def arc(bench: Bench, kind: Kind, pin: str, transition_ns, load_pf):
-    """Q's rise from one input and, for an input that lowers Q, its fall, in one transient."""
+    """Q's rise from one input and each of its falls, in one transient and a second for a fall with the other
+    input high.
+
+    Returns the rise's figures and, under "falls", the fall's figures by the other input's level.
+    """
     t, vdd, quick = transition_ns * 1e-9, bench.vdd, QUICK * 1e-9
-    span = phase(t)
-    lowers = pin in kind.lowers
+    span = output_phase(t, load_pf)
+    sides = kind.fall_sides(pin)
+    lowers = 0 in sides
     # a whole span after each edge of Q, so that its energy window holds all of it
     release = Edge("side", LEAD + 1.5 * span, False, quick)
     rise, fall = Edge("moving", LEAD + span / 2, True, t), Edge("moving", LEAD + 2 * span, False, t)
@@ -133,18 +149,35 @@ def arc(bench: Bench, kind: Kind, pin: str, transition_ns, load_pf):
     wave = bench.run(0, first, 0, second, load_pf, stop)
     probe = "v(d)" if pin == kind.pins[0] else "v(gate)"
     load_energy = load_pf * 1e-12 * vdd ** 2
+    where = f"{bench.cell} {pin} to Q at {transition_ns} ns and {load_pf} pF"
     found = {
         "cell_rise": waves.delay(wave, probe, "v(q)", vdd, True, True, begin(rise)),
         "rise_transition": waves.slew(wave, "v(q)", vdd, True, begin(rise)),
-        "rise_power": supply_energy(wave, vdd, begin(rise), begin(release)) - load_energy,
+        "rise_power": window(wave, vdd, begin(rise), begin(release), kind.when((1, 1, 1)), f"{where}, rise",
+                             load_energy),
+        "falls": {},
     }
     if lowers:
-        found |= {
-            "cell_fall": waves.delay(wave, probe, "v(q)", vdd, False, False, begin(fall)),
-            "fall_transition": waves.slew(wave, "v(q)", vdd, False, begin(fall)),
-            "fall_power": supply_energy(wave, vdd, begin(fall), stop - 10e-12),
-        }
+        found["falls"][0] = fall_figures(wave, probe, vdd, fall, stop, kind.when((0, 0, 0)), f"{where}, fall")
+    if 1 in sides:
+        # the other input stays high while the moving input rises and falls
+        side, moving, stop = [Edge("side", LEAD, True, quick)], [rise, Edge("moving", LEAD + 1.5 * span, False, t)], \
+            LEAD + 2.5 * span
+        first, second = kind.drive(pin, moving, side)
+        wave = bench.run(0, first, 0, second, load_pf, stop)
+        levels = kind.levels(pin, 0, 1)
+        found["falls"][1] = fall_figures(wave, probe, vdd, moving[1], stop, kind.when((*levels, 0)),
+                                         f"{where}, fall with {kind.other(pin)} high")
     return found
+
+
+def fall_figures(wave, probe, vdd, fall: Edge, stop, state, where):
+    """Delay, slew and energy window of Q's fall from one input edge, the window running to the transient's end."""
+    return {
+        "cell_fall": waves.delay(wave, probe, "v(q)", vdd, False, False, begin(fall)),
+        "fall_transition": waves.slew(wave, "v(q)", vdd, False, begin(fall)),
+        "fall_power": window(wave, vdd, begin(fall), stop - 10e-12, state, where),
+    }
 
 
 def input_figures(bench: Bench, kind: Kind):
@@ -176,17 +209,24 @@ def passive_energy(bench: Bench, kind: Kind, transition_ns):
         wave = bench.run(0, first, 0, second, LOADS[0], stop)
         if waves.value_at(wave, "v(q)", stop - 10e-12) > vdd / 2:
             raise CharacteriseError(f"{bench.cell}: Q rose while only {pin} moved")
-        found[(pin, "rise")] = supply_energy(wave, vdd, begin(edges[0]), begin(edges[1]))
-        found[(pin, "fall")] = supply_energy(wave, vdd, begin(edges[1]), stop - 10e-12)
+        found[(pin, "rise")] = window(wave, vdd, begin(edges[0]), begin(edges[1]),
+                                      kind.when((*kind.levels(pin, 1, 0), 0)),
+                                      f"{bench.cell} {pin} rise at {transition_ns} ns, other input low",
+                                      output_moves=False)
+        found[(pin, "fall")] = window(wave, vdd, begin(edges[1]), stop - 10e-12, kind.when((0, 0, 0)),
+                                      f"{bench.cell} {pin} fall at {transition_ns} ns, other input low",
+                                      output_moves=False)
     return found
 
 
 def leakage(bench: Bench, kind: Kind):
-    found = []
+    """Each held state at its operating point: {"states": [(when, pW)], "supply": {when: A}}."""
+    states, supply = [], {}
     for state in kind.states():
         when = kind.when(state)
-        found.append((when, state_leakage(bench, *state, when)))
-    return found
+        power, supply[when] = operating_point(bench, *state, when)
+        states.append((when, power))
+    return {"states": states, "supply": supply}
 
 
 def jobs(kind: Kind):
@@ -212,40 +252,56 @@ def measure_job(job, bench):
     return result
 
 
-def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
-    """The Liberty cell of a C-element from its jobs' results (units: ns, pF, pJ, pW).
+def liberty_cell(cell: str, area: float, results, vdd: float) -> "liberty.Cell":
+    """The Liberty cell of a C-element from its jobs' results at a supply of vdd (units: ns, pF, pJ, pW).
 
-    The kind follows from the inputs that the arc jobs moved.
+    The kind follows from the inputs that the arc jobs moved. An input that lowers Q in both states of
+    the other input gets its output energy in two groups, one for each state of that input, so that no
+    edge is counted twice.
     """
     by_job = {job: result for job, result, _ in results}
     kind = kind_of(sorted({job[1] for job in by_job if job[0] == "celement_arc"}))
     ns, pj, pf = 1e9, 1e12, 1e12
+    held = by_job[("celement_leakage",)]
 
-    def grid(pin, name, scale):
-        return liberty.Table(list(TRANSITIONS), list(LOADS),
-                             [[by_job[("celement_arc", pin, t)][load][name] * scale for load in LOADS]
-                              for t in TRANSITIONS])
+    def figure(name, value, scale):
+        # energies are windows, less the held state's leakage; delays and slews are seconds
+        return (net_energy(value, held["supply"], vdd) if name.endswith("power") else value) * scale
+
+    def grid(pin, name, scale, side=None):
+        def value(t, load):
+            found = by_job[("celement_arc", pin, t)][load]
+            return figure(name, found[name] if side is None else found["falls"][side][name], scale)
+        return liberty.Table(list(TRANSITIONS), list(LOADS), [[value(t, load) for load in LOADS] for t in TRANSITIONS])
 
     timing, power = [], []
     for pin in kind.pins:
+        other, sides = kind.other(pin), kind.fall_sides(pin)
         timing.append(liberty.TimingArc(pin, "combinational", "positive_unate",
                                         {"cell_rise": grid(pin, "cell_rise", ns),
                                          "rise_transition": grid(pin, "rise_transition", ns)},
                                         when=kind.rise_when(pin)))
-        if pin in kind.lowers:
+        for side in sides:
             timing.append(liberty.TimingArc(pin, "combinational", "positive_unate",
-                                            {"cell_fall": grid(pin, "cell_fall", ns),
-                                             "fall_transition": grid(pin, "fall_transition", ns)},
-                                            when=kind.fall_when(pin)))
-        # an input that never lowers Q has no fall energy: liberty writes a scalar zero
-        fall = grid(pin, "fall_power", pj) if pin in kind.lowers else None
-        power.append(liberty.PowerArc(pin, None, grid(pin, "rise_power", pj), fall))
+                                            {"cell_fall": grid(pin, "cell_fall", ns, side),
+                                             "fall_transition": grid(pin, "fall_transition", ns, side)},
+                                            when=kind.fall_when(pin, side)))
+        rise = grid(pin, "rise_power", pj)
+        if len(sides) < 2:
+            # an input that never lowers Q has no fall energy: liberty writes a scalar zero
+            fall = grid(pin, "fall_power", pj, sides[0]) if sides else None
+            power.append(liberty.PowerArc(pin, None, rise, fall))
+        else:
+            # Q rises from this input only with the other input high
+            power.append(liberty.PowerArc(pin, other, rise, grid(pin, "fall_power", pj, 1)))
+            power.append(liberty.PowerArc(pin, f"!{other}", None, grid(pin, "fall_power", pj, 0)))
     q = liberty.Pin("Q", "output", state_function="IQ", internal_node="IQ", max_capacitance=LOADS[-1],
                     min_capacitance=LOADS[0], timing=timing, power=power)
 
     def passive(pin, edge):
         return liberty.Table(list(TRANSITIONS), None,
-                             [[by_job[("celement_passive", t)][(pin, edge)] * pj for t in TRANSITIONS]])
+                             [[figure("power", by_job[("celement_passive", t)][(pin, edge)], pj)
+                               for t in TRANSITIONS]])
 
     inputs = []
     for pin in kind.pins:
@@ -253,6 +309,6 @@ def liberty_cell(cell: str, area: float, results) -> "liberty.Cell":
         inputs.append(liberty.Pin(pin, "input", max_transition=TRANSITIONS[-1], **capacitance,
                                   power=[liberty.PowerArc(None, f"!{kind.other(pin)}&!Q", passive(pin, "rise"),
                                                           passive(pin, "fall"))]))
-    states = by_job[("celement_leakage",)]
+    states = held["states"]
     mean_leakage = sum(value for _, value in states) / len(states)
     return liberty.Cell(cell, area, [q, *inputs], states, mean_leakage, statetable=kind.statetable)

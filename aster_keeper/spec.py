@@ -48,6 +48,25 @@ def _read(path):
         raise SpecError(f"{path} cannot be read: {error}") from error
 
 
+def signoff_bench(error=SpecError):
+    """What signoff gives a [[bench]] command: (corner, netlist, header file, run folder).
+
+    Raises error when a variable is missing or signoff's supply is not the corner's.
+    """
+    import os
+    try:
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header_file = Path(os.environ["SIGNOFF_HEADER"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise error(f"the signoff bench needs {missing} in its environment") from missing
+    found = corner(corner_name)
+    if abs(found.vdd - float(os.environ.get("SIGNOFF_VDD", "nan"))) > 1e-9:
+        raise error(f"signoff's vdd {os.environ.get('SIGNOFF_VDD')} is not corner {corner_name}'s {found.vdd}")
+    return found, netlist, header_file, folder
+
+
 def corners(path=SPECIFICATION):
     """The specification's corners, in its order."""
     found = []

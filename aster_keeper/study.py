@@ -9,7 +9,6 @@ extracted searches once.
 
 import json
 import math
-import os
 from pathlib import Path
 
 from aster_keeper import library, qcrit, spec as specification
@@ -91,17 +90,8 @@ def measure_fault(cell: str, fault: str, corner_names, out: Path, workers=None):
 
 def signoff_bench(cell: str):
     """signoff's [[bench]] command: the least critical charge on signoff's netlist at its corner."""
-    try:
-        corner_name = os.environ["SIGNOFF_CORNER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header_file = Path(os.environ["SIGNOFF_HEADER"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise StudyError(f"the signoff bench needs {error} in its environment") from error
+    corner, netlist, header_file, folder = specification.signoff_bench(StudyError)
     record = library.cell(cell)
-    corner = specification.corner(corner_name)
-    if abs(corner.vdd - float(os.environ.get("SIGNOFF_VDD", "nan"))) > 1e-9:
-        raise StudyError(f"signoff's vdd {os.environ.get('SIGNOFF_VDD')} is not corner {corner_name}'s {corner.vdd}")
     results = qcrit.run_cell(netlist, cell, record, corner, specification.pulse(),
                              folder / "qcrit", header_file)
     worst = qcrit.describe(qcrit.least(results))

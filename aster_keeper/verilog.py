@@ -251,6 +251,9 @@ def celement_timing(typical_lib_text: str, cell: str, transition_ns: float = 0.0
         rise = liberty.pick(tables, cell, "Q", pin, "combinational", "cell_rise", when=kind.rise_when(pin))
         found[f"{pin}_TO_Q_RISE"] = liberty.interpolate(rise, transition_ns, load_pf)
         if pin in kind.lowers:
-            fall = liberty.pick(tables, cell, "Q", pin, "combinational", "cell_fall", when=kind.fall_when(pin))
-            found[f"{pin}_TO_Q_FALL"] = liberty.interpolate(fall, transition_ns, load_pf)
+            # the slower of the side states in which this input lowers Q
+            falls = [liberty.interpolate(liberty.pick(tables, cell, "Q", pin, "combinational", "cell_fall",
+                                                      when=kind.fall_when(pin, side)), transition_ns, load_pf)
+                     for side in kind.fall_sides(pin)]
+            found[f"{pin}_TO_Q_FALL"] = max(falls)
     return found

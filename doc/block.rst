@@ -183,7 +183,7 @@ violations after detailed routing               0
 double-height cells with VSS at the bottom      16 of 16
 cell Metal2 clear of power vias                 159 shapes, none closer than 0.21 um
 matched delay in 6_final.odb                    8 of 8 instances
-request margin, typ_1p20V_25C / slow_1p08V_125C 0.948 / 1.544 ns
+request margin, typ_1p20V_25C / slow_1p08V_125C 0.948 / 1.545 ns
 least setup margin of a stage latch             0.306 / 0.486 ns (stage_0.bit_0)
 gate-level bench, source and routed netlist     16 of 16 tokens; 7 of 7
                                                 asymmetric steps; 8 of 8 spare
@@ -209,12 +209,14 @@ edge, input transition, output load and OpenSTA's delays) to
 tests/cases/handshake_paths_typ_1p20V_25C.txt; aster_keeper.path_sum sums the
 Liberty tables' cell_rise or cell_fall along each path at those transitions and
 loads, and tests/test_path_sum.py checks the committed report. On the block of
-``make block`` on 2026-12-20 (the run of the results above), the sums are 1.1038 ns along the data path din[0] to dout[0]
-(an input buffer, four latches' D to Q fall and an output buffer) and 2.0503 ns
-along the request path (an input buffer, four AND gates, four C-elements' A to Q
-rise and the eight buffers), against OpenSTA's arrivals of 1.1056 and 2.0533 ns,
+``make block`` on 2026-12-20 (the run of the results above), with the Liberty
+of ``make lib`` the same day, the sums are 1.1037 ns along the data path din[0]
+to dout[0] (an input buffer, four latches' D to Q fall and an output buffer) and
+2.0504 ns along the request path (an input buffer, four AND gates, four
+C-elements' A to Q rise and the eight buffers), against OpenSTA's arrivals of
+1.1055 and 2.0534 ns,
 which hold 4.3 and 4.6 ps of wire delay. Each sum must stay within 10 ps of its
-arrival; with rise and fall swapped they come to 1.0262 and 2.2745 ns.
+arrival; with rise and fall swapped they come to 1.0262 and 2.2751 ns.
 
 The gate-level bench (block/muller_pipeline_tb.v, ``make gate-level``) resets the
 block, sends 16 two-bit tokens from a sender to a slower receiver so that the

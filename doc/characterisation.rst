@@ -51,7 +51,8 @@ GATE to Q, rising_edge   D moved while GATE was low, then GATE rises; once for  
 (non_unate)              a rising and once for a falling Q
 internal power of Q      the supply's energy of those transients, from the       as above
                          start of the input edge to the start of the next
-                         edge; a rising Q's load C V\ :sup:`2` is taken out
+                         edge; a rising Q's load C V\ :sup:`2` and the held
+                         state's leakage are taken out (Energy windows)
 setup_falling,           searches, below                                         18.6 and 1263 ps on D by
 hold_falling                                                                     18.6 and 1263 ps on GATE
 min_pulse_width of GATE  search, below                                           18.6 and 1263 ps
@@ -134,19 +135,27 @@ lower Q; the held states and the Verilog primitive's rows follow from the
 statetable, so both kinds run through the same functions.
 
 A's arc is the symmetric cell's transient: BP rises (Q holds 0), A rises (Q
-rises), BP falls (Q holds 1), A falls (Q falls). BP's arc ends after its rise:
-A rises (Q holds 0), BP rises (Q rises). Passive power, pin capacitance and
-leakage are measured as for the symmetric cell. The Liberty cell holds:
+rises), BP falls (Q holds 1), A falls (Q falls with BP low). Since A lowers Q
+whatever BP is, a second transient measures A's fall with BP high: BP rises, A
+rises (Q rises), A falls (Q falls). Which states of the other input an input's
+fall lowers Q in follows from the statetable (``fall_sides`` in
+aster_keeper/muller.py), so the symmetric cell keeps its one fall per input.
+BP's arc ends after its rise: A rises (Q holds 0), BP rises (Q rises). Passive
+power, pin capacitance and leakage are measured as for the symmetric cell. The
+Liberty cell holds:
 
 ===================  ==============================================================
 group                content
 ===================  ==============================================================
 statetable           over ``"A BP"`` with node IQ: ``L - : - : L``, ``H H : - : H``,
                      ``H L : - : N``
-timing from A        Q's rise ``when : "BP&!Q"``; Q's fall ``when : "!BP&Q"``
+timing from A        Q's rise ``when : "BP&!Q"``; Q's fall ``when : "!BP&Q"`` and
+                     ``when : "BP&Q"``, each from its own transient
 timing from BP       Q's rise ``when : "A&!Q"``; no fall group
-internal power of Q  from A: rise_power and fall_power; from BP: rise_power, and
-                     fall_power as a ``scalar`` zero
+internal power of Q  from A ``when : "BP"``: rise_power and the fall with BP high;
+                     from A ``when : "!BP"``: rise_power as a ``scalar`` zero (A
+                     raises Q only with BP high) and the fall with BP low; from
+                     BP: rise_power, and fall_power as a ``scalar`` zero
 passive power        A ``when : "!BP&!Q"``, BP ``when : "!A&!Q"``
 leakage              the five held states of (A, BP, Q): 000, 010, 100, 101, 111
 ===================  ==============================================================
@@ -168,16 +177,19 @@ with one value there is no fall figure for an edge that BP never makes.
 At typ_1p20V_25C, at 18.6 ps and 1 fF, from lib/aster_typ_1p20V_25C.lib
 (``make lib`` on 2026-12-20, on signoff's extracted netlist):
 
-=============  =========  =========
-arc            delay      Q's slew
-=============  =========  =========
-A to Q, rise   91.1 ps    36.2 ps
-A to Q, fall   66.4 ps    25.2 ps
-BP to Q, rise  101.6 ps   36.2 ps
-=============  =========  =========
+=========================  =========  =========
+arc                        delay      Q's slew
+=========================  =========  =========
+A to Q, rise               91.1 ps    36.2 ps
+A to Q, fall with BP low   66.4 ps    25.2 ps
+A to Q, fall with BP high  66.2 ps    25.9 ps
+BP to Q, rise              101.6 ps   36.2 ps
+=========================  =========  =========
 
 Q's rise is the slower edge, since two NMOS in series discharge x, where A's
-PMOS alone charges it. The 17 jobs take 69 transients a corner.
+PMOS alone charges it. A's two falls differ by less than a picosecond at this
+point and by 0.7 ps at 108 fF (306.4 against 307.1 ps); the Verilog model's
+fall from A is the slower of the two. The 17 jobs take 94 transients a corner.
 
 Constraints
 -----------
@@ -194,6 +206,15 @@ delay after a setup-limited arrival is not optimistic:
 * **min_pulse_width** is the least high pulse of GATE after which Q takes the new
   value with its GATE to Q delay no more than 10% over a long pulse's, taking
   the larger of the two values of D; a pulse is no shorter than its own edges.
+
+A pulse's two ramps take 2.105 ns at 1.263 ns transition, and every latch
+already works there: the search ends at its floor, and the characteriser says
+so in its output ("the search ended at its floor ... min_pulse_width there is a
+bound"). The table's value at 1.263 ns is then an upper bound on the latch's
+least pulse, not a boundary of it; a timing tool that checks it is safe but may
+be pessimistic. At 18.6 ps every latch's search ends inside its bracket.
+tests/test_characterise.py, test_pulse_search_at_its_floor_says_so, holds a
+search that works at the floor and one that works only 0.3 ns above it.
 
 Each search closes a bracket to 1 ps between ends that are checked first (the
 lower must fail and the upper must work; where one does not, the bracket moves
@@ -224,6 +245,112 @@ feedback gate's junctions hang on it. The library states 6.144 fF (typical) and
 6.183 fF (slow). signoff's ``arcs`` check measures 1.449 to 6.146 fF and 1.527
 to 6.184 fF and accepts both values (the run named above). GATE drives one
 inverter and sees 2.54 fF in either state.
+
+Energy windows
+--------------
+
+Each energy is the supply's energy in a window that runs from the start of its
+input edge to the start of the next edge. Where Q moves, the events of a
+transient are spaced by the input's span (2 ns and three ramps) and 20 ns for
+each pF of load, 2.16 ns at 108 fF, since Q's 20 to 80% time under 108 fF is
+about 0.69 ns at slow_1p08V_125C and its current dies away over several times
+that. The supply current of the state held at the window's end, at that
+state's own operating point (the leakage job's decks, with node sets on Q and
+the main state node), is taken off over the whole window, never the current at
+the window's start.
+
+Every window records the current at its end (the mean over its last 50 ps) and
+its mean current (the mean of the current's magnitude). In a window where Q
+moves, the current left at its end beyond the held state's leakage must be at
+most 1% of the window's mean current, or a node is still moving and the cell
+fails. tests/test_characterise.py holds cases at 0.99% and 1.01% of the mean
+(test_window_that_has_not_settled_fails), a window missing its state's
+operating point, and a hand case of the window's energy and end current.
+
+A window where Q holds (an input edge's own energy: D with GATE low, GATE
+rising with Q equal to D, a C-element's input moving alone) is measured the
+same way, but where its end lies past 1% the characteriser prints a note and
+goes on. Stack nodes that a device charges in its subthreshold region keep a
+tail after such an edge that stays near 1% of the window's mean current at any
+window length: on aster_latch_cascst_1 at slow_1p08V_125C, after D falls with 1
+stored, 1.0% of the mean is left at 10, 20 and 40 ns alike, while the window's
+energy grows only from 1.227 to 1.261 fJ between 3 and 20 ns. ``make lib`` on
+2026-12-20 printed such notes, over both corners, for D's fall of
+aster_latch_st_1 (1.3 to 1.9%) and D's edges of aster_latch_cascst_1 (1.0 to
+2.7%), and for a lone input's rise of aster_muller2_cascst_1 (2.1 to 5.0%) and
+aster_muller2_asym_1 (A with BP low, 4.2 to 8.5%); signoff/pending keeps them as
+plan:char:passive_window_tail. Every window where Q moves settled within 1%.
+
+D to Q fall_power at 18.6 ps, at 1 fF and 108 fF (fJ). Before: the Liberty of
+6500cfb, whose windows subtracted the current at their start and were 2.1 ns
+long whatever the load; after: ``make lib`` on 2026-12-20 with the windows
+above. At the slow corner the old 108 fF figure lost the previous rise's tail,
+which was still drawing current when the fall's window opened.
+
+=====================  ==================  ==================  ==================  ==================
+cell                   typ, before         typ, after          slow, before        slow, after
+                       1 fF / 108 fF       1 fF / 108 fF       1 fF / 108 fF       1 fF / 108 fF
+=====================  ==================  ==================  ==================  ==================
+aster_latch_ref_1      14.19 / 14.43       14.19 / 14.59       11.64 / 7.60        11.64 / 11.95
+aster_latch_st_1       25.10 / 25.24       25.15 / 25.58       20.39 / 12.99       20.45 / 20.82
+aster_latch_cascst_1   20.57 / 20.71       20.61 / 21.03       16.62 / 9.54        16.67 / 17.02
+aster_latch_dice_1     51.80 / 52.23       51.80 / 52.44       41.49 / 36.30       41.48 / 41.98
+=====================  ==================  ==================  ==================  ==================
+
+The rises under 108 fF read low the same way (D to Q rise_power of
+aster_latch_ref_1 at slow_1p08V_125C: 3.89 before, 4.48 fJ after, against 4.19
+at 1 fF).
+
+Input energy counted once
+-------------------------
+
+A timing tool prices an output edge with the output's internal_power group of
+the pin that moved it, and adds each input pin's own group at that pin's
+activity. OpenSTA adds an input group without ``when`` at every edge of its pin,
+on top of the output arc whose energy already holds the same edge. An input pin
+therefore carries energy only for the edges that leave Q unchanged:
+
+==========  ==========================  ================================================
+pin         ``when``                    edges it prices
+==========  ==========================  ================================================
+D           ``!GATE``                   both edges while the latch is closed
+GATE        none, fall only             every fall (GATE's fall never moves Q); its
+                                        rise_power is a scalar zero
+GATE        ``D&Q | !D&!Q``             a rise while Q already equals D; its fall_power
+                                        is a scalar zero
+A, B, BP    ``!`` other input ``&!Q``   an input's edges while the other input is low
+                                        and Q low
+==========  ==========================  ================================================
+
+A C-element's input that lowers Q in both states of the other input (A of
+aster_muller2_asym_1) has its output energy in two groups of Q, ``when : "BP"``
+and ``when : "!BP"``, so each of A's falls is priced once.
+
+aster_keeper/power_check.py checks the sum: it drives aster_latch_ref_1's
+extracted netlist with GATE at 100 MHz and D moving so that Q takes D at each
+GATE rise, follows D while GATE is high, and holds while D moves with GATE low
+(50 ps edges, 3 fF on Q), and compares OpenSTA's report_power of one instance,
+given the stimulus's activity on D, GATE and Q, with the power that ngspice's
+VDD source delivers over four whole patterns. The two must agree within 10%
+(tests/test_power_check.py; ``python -m aster_keeper.power_check --cell
+aster_latch_ref_1 --lib lib/aster_typ_1p20V_25C.lib --corner typ_1p20V_25C``).
+At typ_1p20V_25C, on 2026-12-20:
+
+==============================================  ===========  ===========  ============
+Liberty                                         ngspice      OpenSTA      OpenSTA /
+                                                (uW)         (uW)         ngspice
+==============================================  ===========  ===========  ============
+lib/ of 6500cfb, GATE's group without ``when``  3.836        4.339        1.131
+lib/ of ``make lib`` on 2026-12-20              3.836        4.097        1.068
+==============================================  ===========  ===========  ============
+
+The old Liberty charged GATE's rise energy (5.17 fJ) again at every GATE rise
+that moves Q. What is left of the difference comes from OpenSTA weighing the
+``when`` of GATE's rise group by the pins' duties as if they were independent:
+it charges that group about half the time, although no GATE rise in this
+stimulus finds Q equal to D. tests/test_power_check.py also edits a copy of
+the Liberty so that GATE's rise is charged at every edge and shows the ratio
+moving by that energy once a period (+0.135).
 
 Internal energy of D while the latch is closed
 ----------------------------------------------

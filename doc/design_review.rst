@@ -173,7 +173,7 @@ there. R1 and R3 concern the block, and were closed when it was built.
        corner, checked on the routed block; the sender holds data until the
        acknowledge falls.
      - closed: ``make handshake`` on the routed block of 2026-12-20 gives a
-       request margin of 0.948 ns (typ_1p20V_25C) and 1.544 ns (slow_1p08V_125C) and no negative setup
+       request margin of 0.948 ns (typ_1p20V_25C) and 1.545 ns (slow_1p08V_125C) and no negative setup
        margin; doc/block.rst states both rules.
    * - R4
      - A strike on a keeper or clocked-stack node can flip the state node and Q
@@ -487,6 +487,101 @@ column names the test or run that shows it fixed.
        pin counts are gone, and the sum of the two paths is now a test on
        the routed block of ``make block``.
      - README, this page, doc/block.rst.
+
+Characteriser repair
+--------------------
+
+The same review of 3399653 found these holes in the characteriser, and a draw
+of planted faults (seed 20261220, 8 of 16 candidate mutants) left one
+survivor, item 5. Findings 18 and 21 of the plan's review are covered by items
+1 and 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1, finding 18
+     - D to Q fall_power at 18.6 ps and 108 fF read well below its 1 fF value
+       at slow_1p08V_125C (aster_latch_ref_1 7.60 against 11.64 fJ): the
+       fall's window opened while the previous rise still drew current, and
+       that current was taken off as standing over the whole window; the
+       windows were 2.1 ns long whatever the load. A rule that waits for
+       leakage itself would fail aster_latch_cascst_1, whose stack node
+       charges in subthreshold.
+     - high
+     - Windows where Q moves are 20 ns per pF of load longer; the held
+       state's operating-point supply current is taken off over the window;
+       a window where Q moves fails when more than 1% of its mean current is
+       left at its end beyond that leakage. Windows where Q holds are noted,
+       not failed, where they pass 1% (signoff/pending,
+       plan:char:passive_window_tail).
+     - tests/test_characterise.py: test_window_that_has_not_settled_fails
+       (0.99% passes, 1.01% fails, both signs), test_energy_less_its_leakage,
+       test_window_reads_its_energy_and_end, test_window_grows_with_the_load,
+       test_window_where_q_holds_is_noted_past_the_share; ``make lib`` on
+       2026-12-20 and its table in doc/characterisation.rst (Energy windows):
+       11.64 / 11.95 fJ at 1 / 108 fF; signoff's ``arcs`` (240 of 240).
+   * - 2, finding 21
+     - GATE's rise_power and fall_power had no ``when`` while the GATE to Q
+       energy already held the GATE edge; OpenSTA adds such a group at full
+       activity on top of the output arc.
+     - high
+     - An input pin carries energy only for the edges that leave Q
+       unchanged: D ``when "!GATE"``, GATE's fall without condition, GATE's
+       rise ``when "D&Q | !D&!Q"``; A of the asymmetric C-element in two
+       output groups, one per state of BP.
+     - tests/test_power_check.py: OpenSTA's report_power against ngspice's
+       supply power of one stimulus on aster_latch_ref_1, 1.131 with the old
+       Liberty and 1.068 with the new (limit 10%), and the move that a GATE
+       rise charged at every edge makes; tests/test_characterise.py,
+       test_input_pins_carry_only_edges_that_leave_q.
+   * - 3
+     - At 1.263 ns min_pulse_width of GATE is 2.105 ns, the narrowest pulse
+       that the ramp allows: the search stopped at its floor.
+     - medium
+     - A search that ends at its floor returns its value marked as a bound,
+       and the characteriser prints so; doc/characterisation.rst says that
+       the 1.263 ns value is a bound.
+     - tests/test_characterise.py, test_pulse_search_at_its_floor_says_so;
+       ``make lib`` on 2026-12-20 prints the bound for every latch at 1.263
+       ns.
+   * - 4
+     - A falling with BP high lowers Q of aster_muller2_asym_1, but no
+       transient or ``when`` covered it; muller.py's docstring said A lowers
+       Q only with the other input low.
+     - medium
+     - The states of the other input in which an input lowers Q follow from
+       the statetable; A's fall is measured with BP low and with BP high and
+       written as two arcs, ``!BP&Q`` and ``BP&Q``; the Verilog model takes
+       the slower.
+     - tests/test_celement.py: test_fall_sides_follow_the_statetable,
+       test_a_fall_tables_follow_the_state_of_bp (both orders),
+       test_asymmetric_liberty_cell; signoff's ``arcs`` simulates both arcs
+       (240 items, ``signoff run --only arcs,liberty,logic,rebuilt`` on
+       2026-12-20).
+   * - 5
+     - The ST latch's hysteresis pair narrowed (XMN5 0.50 to 0.30 um, XMP5
+       0.74 to 0.37 um, schematic and generator alike) passed every check;
+       qcrit_st read 15.50 / 12.54 fC.
+     - high
+     - A ``[[bench]]`` per Schmitt trigger (aster_latch_st_1,
+       aster_latch_cascst_1 and the C-element's output trigger) measures its
+       two switching thresholds on signoff's extracted netlist at both
+       corners, and ``[[spec]]`` rows hold each hysteresis from below; the
+       mutant is tests/faults/st_narrow_hysteresis.patch with a
+       ``[[fault]]`` on hysteresis_st.
+     - signoff's ``spec`` rows hysteresis_st (min 280 mV), hysteresis_cascst
+       (281 mV) and hysteresis_celement (178 mV), each 5% below the least
+       extracted figure of ``aster-keeper hysteresis`` on 2026-12-20 (295.72,
+       295.80 and 188.13 mV at slow_1p08V_125C); the mutant gives 271.07 and
+       235.23 mV extracted, and signoff's ``faults`` check finds it caught
+       (``signoff run`` on 2026-12-20); tests/test_hysteresis.py, with a second
+       computation by DC sweeps within 0.16 mV.
 
 The ST and cascode ST latches
 -----------------------------

@@ -249,3 +249,136 @@ The schematics are cells/aster_latch_st_1.spice, cells/aster_latch_cascst_1.spic
 cells/aster_latch_dice_1.spice, cells/aster_muller2_cascst_1.spice and
 cells/aster_muller2_asym_1.spice; each generator reads the same sizes from its
 SIZES table, and LVS holds the two together.
+
+Schmitt-trigger hysteresis
+--------------------------
+
+The feedback pair of each trigger sets its two switching thresholds apart.
+The hysteresis bench, aster_keeper/hysteresis.py, measures them: an ideal
+voltage source forces the trigger's input node from 0 to VDD in 1 ms and
+back to 0 in 1 ms, with the cell's inputs held, and ngspice reads the forced
+voltage where the trigger's output crosses VDD/2, once on the rising ramp
+(the rising threshold) and once on the falling ramp (the falling
+threshold). The hysteresis is the rising threshold less the falling one.
+
+======================  ============  ==============  ==========================================
+cell                    forced node   output read     inputs held
+======================  ============  ==============  ==========================================
+aster_latch_st_1        in1           nq              GATE low, D low
+aster_latch_cascst_1    in1           nq              GATE low, D low
+aster_muller2_cascst_1  x             Q               A high, B low: both input stacks are off
+======================  ============  ==============  ==========================================
+
+The source wins against whatever else drives the node (the latch's feedback
+gate, the C-element's keeper), so the thresholds are the trigger's own.
+Before it runs, the bench checks that the forced node, and nq, are inner
+nodes on transistor lines of the netlist. A crossing that is missing, an
+ngspice error, a measure line that is missing, repeated, garbled or not
+finite, a crossing outside its half of the ramp, or an output that does not
+start and end within 10% of VDD and sit within 10% of 0 at the top stops the
+run with an error; none is read as a figure.
+
+You run it while designing with ``aster-keeper hysteresis`` (all three cells,
+schematic and ``build/extracted/CELL.spice``, both corners; ``--ramp-us``,
+``--netlist-file``). signoff runs it on its extracted netlist at each corner
+as the benches hysteresis_st, hysteresis_cascst and hysteresis_celement
+(``signoff sim signoff/aster.toml hysteresis_st --corner typ_1p20V_25C``),
+which print ``threshold_rise_mV``, ``threshold_fall_mV`` and ``hysteresis_mV``.
+
+The ramp
+~~~~~~~~
+
+The output crosses VDD/2 a moment after the trigger has turned over, and the
+input moves on in that moment, so a fast ramp widens the hysteresis. The
+figure on the schematics, for ramps of each length each way
+(``aster-keeper hysteresis --netlist schematic --ramp-us N`` on 2026-12-20):
+
+======================  ===============  ==========  ==========  ==========  ==========
+cell                    corner           10 us       100 us      1 ms        10 ms
+======================  ===============  ==========  ==========  ==========  ==========
+aster_latch_st_1        typ_1p20V_25C    347.07 mV   342.99 mV   342.06 mV   341.84 mV
+aster_latch_st_1        slow_1p08V_125C  303.05 mV   297.11 mV   295.77 mV   295.48 mV
+aster_latch_cascst_1    typ_1p20V_25C    347.06 mV   343.03 mV   342.12 mV   341.87 mV
+aster_latch_cascst_1    slow_1p08V_125C  302.98 mV   296.91 mV   295.80 mV   295.54 mV
+aster_muller2_cascst_1  typ_1p20V_25C    210.34 mV   209.46 mV   209.27 mV   209.20 mV
+aster_muller2_cascst_1  slow_1p08V_125C  190.04 mV   188.41 mV   188.04 mV   187.98 mV
+======================  ===============  ==========  ==========  ==========  ==========
+
+The bench uses 1 ms: a ramp ten times slower moves no figure by more than
+0.29 mV. The time step is a 12,000th of the ramp, 0.1 mV of input at 1.2 V,
+and one run takes about 12 s on one thread.
+
+Results
+~~~~~~~
+
+``aster-keeper hysteresis`` on 2026-12-20, on the schematics and on the
+netlists of ``signoff extract`` in build/extracted; ``signoff sim`` of the three
+benches at both corners gave the same extracted figures the same day:
+
+======================  ==========  ===============  ==============  ==============  ==============
+cell                    netlist     corner           rising (mV)     falling (mV)    hysteresis (mV)
+======================  ==========  ===============  ==============  ==============  ==============
+aster_latch_st_1        schematic   typ_1p20V_25C    777.39          435.33          342.06
+aster_latch_st_1        schematic   slow_1p08V_125C  698.28          402.51          295.77
+aster_latch_st_1        extracted   typ_1p20V_25C    777.39          435.25          342.15
+aster_latch_st_1        extracted   slow_1p08V_125C  698.29          402.57          295.72
+aster_latch_cascst_1    schematic   typ_1p20V_25C    777.38          435.26          342.12
+aster_latch_cascst_1    schematic   slow_1p08V_125C  698.33          402.53          295.80
+aster_latch_cascst_1    extracted   typ_1p20V_25C    777.37          435.26          342.11
+aster_latch_cascst_1    extracted   slow_1p08V_125C  698.33          402.53          295.80
+aster_muller2_cascst_1  schematic   typ_1p20V_25C    711.61          502.34          209.27
+aster_muller2_cascst_1  schematic   slow_1p08V_125C  642.76          454.71          188.04
+aster_muller2_cascst_1  extracted   typ_1p20V_25C    711.58          502.44          209.14
+aster_muller2_cascst_1  extracted   slow_1p08V_125C  642.82          454.70          188.13
+======================  ==========  ===============  ==============  ==============  ==============
+
+The two latches have the same trigger and the same figures. The C-element's
+trigger has stack devices three times as wide (2 x 0.74 um NMOS against
+0.50 um) with the same feedback pair, so its feedback moves the thresholds
+less. Extraction moves no figure by more than 0.13 mV: a slow ramp hardly
+charges the wiring capacitance.
+
+tests/test_hysteresis.py computes aster_latch_st_1's figure on its
+schematic at typ_1p20V_25C a second way: ngspice ``dc`` sweeps of the forcing
+source up from 0 and down from VDD in 0.1 mV steps, in a deck written apart,
+with the crossings found in Python from the swept data. It gives 777.25 mV
+and 435.35 mV, 341.90 mV of hysteresis, within 0.16 mV of the bench; the
+test allows 2 mV.
+
+Rows and the planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row in signoff/aster.toml bounds ``hysteresis_mV`` from below at every
+corner on the extracted netlist. Its minimum is 5% below the least extracted
+figure above, rounded down to a whole mV; 5% is over 30 times the figure's
+spread with the ramp and between the two netlists.
+
+===================  ======================  ================================  ========
+row                  cell                    least extracted figure            minimum
+===================  ======================  ================================  ========
+hysteresis_st        aster_latch_st_1        295.72 mV, slow_1p08V_125C        280 mV
+hysteresis_cascst    aster_latch_cascst_1    295.80 mV, slow_1p08V_125C        281 mV
+hysteresis_celement  aster_muller2_cascst_1  188.13 mV, slow_1p08V_125C        178 mV
+===================  ======================  ================================  ========
+
+tests/faults/st_narrow_hysteresis.patch narrows aster_latch_st_1's feedback
+pair, XMN5 to 0.30 um and XMP5 to 0.37 um, in the schematic and the
+generator; the copy passes DRC and LVS (``signoff run --only drc,lvs`` on its
+GDS, 2026-12-20), and the fault entry of the same name expects it to fail
+hysteresis_st. Built apart from the tree with
+``aster_keeper.faults.build`` into build/fault/st_narrow_hysteresis and run
+with ``aster-keeper hysteresis aster_latch_st_1 --netlist-file`` on 2026-12-20:
+
+==========  ===============  ==============  ==============  ==============
+netlist     corner           rising (mV)     falling (mV)    hysteresis (mV)
+==========  ===============  ==============  ==============  ==============
+schematic   typ_1p20V_25C    749.96          478.87          271.09
+schematic   slow_1p08V_125C  673.40          438.14          235.25
+extracted   typ_1p20V_25C    750.00          478.93          271.07
+extracted   slow_1p08V_125C  673.38          438.15          235.23
+==========  ===============  ==============  ==============  ==============
+
+Both corners fall below the row's 280 mV, the typical one by 8.9 mV. The
+patch also draws the pair's gate GatPoly from the pair's own diffusion
+edges: the generator draws it from the trigger stack's, which a narrower
+pair no longer reaches, and LVS then fails.

@@ -181,29 +181,37 @@ def test_arcs_name_the_other_input_and_the_state():
 
 # the asymmetric cell's Liberty, from job results with round numbers
 
-FIGURES = {"cell_rise": 0.2e-9, "rise_transition": 0.05e-9, "rise_power": 2e-15,
-           "cell_fall": 0.3e-9, "fall_transition": 0.04e-9, "fall_power": 3e-15}
+def settled(energy):
+    """A window of 2 ns with no leakage to take off and nothing left flowing at its end."""
+    return characterise.Window(energy, 2e-9, "any", 0.0, 1e-6, "round")
 
 
-def round_results(kind):
-    """What the pool returns for each job of a C-element, with an input that never lowers Q measuring no fall."""
+# A's fall with BP high is slower and costs more than with BP low, so a swap of the two shows
+FALLS = {0: {"cell_fall": 0.3e-9, "fall_transition": 0.04e-9, "fall_power": settled(3e-15)},
+         1: {"cell_fall": 0.35e-9, "fall_transition": 0.045e-9, "fall_power": settled(3.5e-15)}}
+
+
+def round_results(kind, falls=FALLS):
+    """What the pool returns for each job of a C-element: each input's rise and its falls by the other input."""
     results = []
     for job in muller.jobs(kind):
         if job[0] == "celement_arc":
-            names = [name for name in FIGURES if "rise" in name or job[1] in kind.lowers]
-            result = {load: {name: FIGURES[name] for name in names} for load in characterise.LOADS}
+            rise = {"cell_rise": 0.2e-9, "rise_transition": 0.05e-9, "rise_power": settled(2e-15)}
+            result = {load: rise | {"falls": {side: falls[side] for side in kind.fall_sides(job[1])}}
+                      for load in characterise.LOADS}
         elif job[0] == "celement_passive":
-            result = {(pin, edge): 1e-15 for pin in kind.pins for edge in ("rise", "fall")}
+            result = {(pin, edge): settled(1e-15) for pin in kind.pins for edge in ("rise", "fall")}
         elif job[0] == "celement_inputs":
             result = {pin: {"rise": [2e-15, 3e-15], "fall": [2e-15, 3e-15]} for pin in kind.pins}
         else:
-            result = [(kind.when(state), 300.0) for state in kind.states()]
+            states = [(kind.when(state), 300.0) for state in kind.states()]
+            result = {"states": states, "supply": {"any": 0.0}}
         results.append((job, result, 1))
     return results
 
 
-def asymmetric_text(change=None):
-    cell = muller.liberty_cell("asym_test", 10.0, round_results(muller.ASYMMETRIC))
+def asymmetric_text(change=None, falls=FALLS):
+    cell = muller.liberty_cell("asym_test", 10.0, round_results(muller.ASYMMETRIC, falls), 1.2)
     if change:
         change(cell)
     return liberty.write_library(liberty.Library("test", "tt", 25, 1.2, [cell]), "a test")
@@ -225,15 +233,40 @@ def test_asymmetric_liberty_cell():
     arcs = [(g.attribute("related_pin"), g.attribute("when"), [t.kind for t in g.groups])
             for g in q.groups if g.kind == "timing"]
     assert arcs == [("A", "BP&!Q", ["cell_rise", "rise_transition"]), ("A", "!BP&Q", ["cell_fall", "fall_transition"]),
-                    ("BP", "A&!Q", ["cell_rise", "rise_transition"])]
-    power = {g.attribute("related_pin"): {t.kind: t for t in g.groups} for g in q.groups if g.kind == "internal_power"}
-    never = power["BP"]["fall_power"]
+                    ("A", "BP&Q", ["cell_fall", "fall_transition"]), ("BP", "A&!Q", ["cell_rise", "rise_transition"])]
+    power = {(g.attribute("related_pin"), g.attribute("when")): {t.kind: t for t in g.groups}
+             for g in q.groups if g.kind == "internal_power"}
+    assert sorted(power, key=str) == sorted([("A", "BP"), ("A", "!BP"), ("BP", None)], key=str)
+    never = power[("BP", None)]["fall_power"]
     assert never.arguments == ["scalar"] and never.attributes["values"] == [["0"]]
-    assert power["BP"]["rise_power"].arguments != ["scalar"] and power["A"]["fall_power"].arguments != ["scalar"]
+    # A raises Q only with BP high; it lowers Q in both states of BP
+    assert power[("A", "!BP")]["rise_power"].attributes["values"] == [["0"]]
+    assert power[("BP", None)]["rise_power"].arguments != ["scalar"]
+    assert power[("A", "BP")]["fall_power"].arguments != ["scalar"] != power[("A", "!BP")]["fall_power"].arguments
     passive = [g.attribute("when") for name in ("A", "BP") for g in pin_group(cell, name).groups
                if g.kind == "internal_power"]
     assert passive == ["!BP&!Q", "!A&!Q"]
     assert verilog.celement_kind(text, "asym_test") is muller.ASYMMETRIC
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_fall_tables_follow_the_state_of_bp(swap):
+    """Each of A's fall arcs holds the figures measured in its own state of BP, in both orders of the two."""
+    falls = {0: FALLS[1], 1: FALLS[0]} if swap else FALLS
+    text = asymmetric_text(falls=falls)
+    for side, when in ((0, "!BP&Q"), (1, "BP&Q")):
+        table = liberty.table_at(text, "asym_test", "Q", "A", "combinational", "cell_fall", when=when)
+        print(f"A fall, {when}: {table.values[0][0]} ns", flush=True)
+        assert table.values[0][0] == pytest.approx(falls[side]["cell_fall"] * 1e9)
+    # the Verilog model takes the slower of the two falls
+    timing = verilog.celement_timing(text, "asym_test")
+    assert timing["A_TO_Q_FALL"] == pytest.approx(0.35)
+
+
+def test_fall_sides_follow_the_statetable():
+    """A lowers a held 1 with BP low and with BP high; BP never lowers Q; each symmetric input with the other low."""
+    assert muller.ASYMMETRIC.fall_sides("A") == (0, 1) and muller.ASYMMETRIC.fall_sides("BP") == ()
+    assert muller.SYMMETRIC.fall_sides("A") == (0,) and muller.SYMMETRIC.fall_sides("B") == (0,)
 
 
 def test_garbled_statetable_is_no_known_kind():

@@ -128,6 +128,13 @@ def test_larger_in_both_orders(first, second):
 # GATE's least pulse (s) by (transition ns, rising Q): the falling pulse is the longer
 # at the fast transition, the rising pulse at the slow one
 PULSES = {(0.0186, True): 50e-12, (0.0186, False): 70e-12, (1.263, True): 2.2e-9, (1.263, False): 2.1e-9}
+# supply current of each held state at its operating point (A, as ngspice signs a delivering source)
+STANDING = -1e-9
+
+
+def made_up_window(energy, state):
+    """A settled window of 2 ns whose energy is given in J, before its leakage comes off."""
+    return characterise.Window(energy + 1.2 * -STANDING * 2e-9, 2e-9, state, STANDING, 1e-6, "made up")
 
 
 def made_up_result(job):
@@ -135,26 +142,34 @@ def made_up_result(job):
     kind = job[0]
     if kind in ("combinational", "clocked"):
         return {load: {"cell_rise": 100e-12, "rise_transition": 50e-12, "cell_fall": 90e-12,
-                       "fall_transition": 40e-12, "rise_power": 2e-15, "fall_power": 3e-15}
+                       "fall_transition": 40e-12, "rise_power": made_up_window(2e-15, "D&GATE&Q"),
+                       "fall_power": made_up_window(3e-15, "!D&GATE&!Q")}
                 for load in characterise.LOADS}
     if kind in ("setup", "hold"):
         return 30e-12 if job[3] else 20e-12
     if kind == "pulse":
-        return PULSES[job[1:]]
+        return characterise.Constraint(PULSES[job[1:]])
     if kind == "passive":
-        return {(pin, edge): 1e-15 for pin in ("D", "GATE") for edge in ("rise", "fall")}
+        return {("D", "rise"): made_up_window(1e-15, "D&!GATE&!Q"), ("D", "fall"): made_up_window(2e-15, "!D&!GATE&Q"),
+                ("GATE", "fall"): made_up_window(3e-15, "!D&!GATE&!Q"),
+                ("GATE", "rise"): made_up_window(4e-15, "!D&GATE&!Q")}
     if kind == "inputs":
         return {pin: {"rise": [1e-15, 2e-15], "fall": [1e-15, 2e-15]} for pin in ("D", "GATE")}
     if kind == "leakage":
-        return [("!D&!GATE&!Q", 10.0), ("D&!GATE&!Q", 20.0), ("!D&GATE&!Q", 30.0),
-                ("!D&!GATE&Q", 40.0), ("D&!GATE&Q", 50.0), ("D&GATE&Q", 60.0)]
+        states = [("!D&!GATE&!Q", 10.0), ("D&!GATE&!Q", 20.0), ("!D&GATE&!Q", 30.0),
+                  ("!D&!GATE&Q", 40.0), ("D&!GATE&Q", 50.0), ("D&GATE&Q", 60.0)]
+        return {"states": states, "supply": {when: STANDING for when, _ in states}}
     raise AssertionError(f"no made-up result for job {job}")
 
 
-def test_pulse_width_takes_the_larger_edge():
+def made_up_text():
     results = [(job, made_up_result(job), 1) for job in characterise.jobs()]
-    cell = characterise.liberty_cell("case_latch", 10.0, results)
-    text = liberty.write_library(liberty.Library("case_library", "typ", 25.0, 1.2, [cell]), "test_characterise")
+    cell = characterise.liberty_cell("case_latch", 10.0, results, 1.2)
+    return liberty.write_library(liberty.Library("case_library", "typ", 25.0, 1.2, [cell]), "test_characterise")
+
+
+def test_pulse_width_takes_the_larger_edge():
+    text = made_up_text()
     table = liberty.table_at(text, "case_latch", "GATE", "GATE", "min_pulse_width", "rise_constraint")
     widths = dict(zip(table.index_1, table.values[0]))
     print(f"min_pulse_width of GATE by transition (ns): {widths}", flush=True)
@@ -162,6 +177,91 @@ def test_pulse_width_takes_the_larger_edge():
     assert table.index_1 == characterise.PULSE_TRANSITIONS == [0.0186, 1.263]
     assert widths[0.0186] == pytest.approx(0.07, rel=1e-9)
     assert widths[1.263] == pytest.approx(2.2, rel=1e-9)
+
+
+def internal_power(text, pin):
+    cell = next(g for g in liberty.parse(text).groups if g.kind == "cell")
+    group = next(g for g in cell.groups if g.kind == "pin" and g.arguments == [pin])
+    return [(g.attribute("related_pin"), g.attribute("when"),
+             {t.kind: t.attributes["values"] for t in g.groups}) for g in group.groups if g.kind == "internal_power"]
+
+
+def test_input_pins_carry_only_edges_that_leave_q():
+    """GATE's fall never moves Q and is always priced; its rise only while Q equals D; D only while GATE is low."""
+    text = made_up_text()
+    gate, data = internal_power(text, "GATE"), internal_power(text, "D")
+    print(f"GATE: {gate}\nD: {data}", flush=True)
+    assert [(related, when) for related, when, _ in gate] == [(None, None), (None, "D&Q | !D&!Q")]
+    assert gate[0][2]["rise_power"] == [["0"]] and gate[0][2]["fall_power"] != [["0"]]
+    assert gate[1][2]["rise_power"] != [["0"]] and gate[1][2]["fall_power"] == [["0"]]
+    assert [(related, when) for related, when, _ in data] == [(None, "!GATE")]
+
+
+def test_energy_less_its_leakage():
+    """3 fJ in 2 ns with 1 nA standing at 1.2 V: 2.4 aJ of leakage comes off."""
+    supply = {"!D&GATE&!Q": -1e-9}
+    found = characterise.Window(3e-15, 2e-9, "!D&GATE&!Q", -1e-9, 1e-6, "case")
+    assert characterise.net_energy(found, supply, 1.2) == pytest.approx(3e-15 - 1.2 * 1e-9 * 2e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("left, fails", [(0.99e-8, False), (1.01e-8, True), (-1.01e-8, True)])
+def test_window_that_has_not_settled_fails(left, fails):
+    """1% of a 1 uA mean is 10 nA; the current beyond the leakage at the window's end is judged."""
+    supply = {"state": -1e-9}
+    found = characterise.Window(3e-15, 2e-9, "state", -1e-9 + left, 1e-6, "case")
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="still moving"):
+            characterise.net_energy(found, supply, 1.2)
+    else:
+        characterise.net_energy(found, supply, 1.2)
+
+
+def test_window_where_q_holds_is_noted_past_the_share(capsys):
+    """An input edge that leaves Q as it is, with 1.01% left at its end: the energy stands and the run says so."""
+    supply = {"state": -1e-9}
+    found = characterise.Window(3e-15, 2e-9, "state", -1e-9 + 1.01e-8, 1e-6, "case", output_moves=False)
+    assert characterise.net_energy(found, supply, 1.2) == pytest.approx(3e-15 - 1.2 * 1e-9 * 2e-9, rel=1e-12)
+    assert "note: case: 1.01% of the window's mean current" in capsys.readouterr().out
+
+
+def test_window_without_its_state_or_measure_fails():
+    found = characterise.Window(3e-15, 2e-9, "state", -1e-9, 1e-6, "case")
+    with pytest.raises(characterise.CharacteriseError, match="no operating point"):
+        characterise.net_energy(found, {"other": -1e-9}, 1.2)
+    with pytest.raises(characterise.CharacteriseError, match="measured window"):
+        characterise.net_energy(3e-15, {"state": -1e-9}, 1.2)
+
+
+def test_window_reads_its_energy_and_end():
+    """A supply that delivers 10 uA for 1 ns, then 1 nA: 12 fJ at 1.2 V, and the end reads the 1 nA."""
+    time = [0.0, 1e-9, 1.001e-9, 3e-9]
+    current = [-10e-6, -10e-6, -1e-9, -1e-9]
+    wave = waves.Waves(time, {"i(vsupply)": current})
+    found = characterise.window(wave, 1.2, 0.0, 3e-9, "state", "case")
+    print(found, flush=True)
+    assert found.energy == pytest.approx(1.2 * (10e-6 * 1.0005e-9 + 1e-9 * 1.9995e-9), rel=1e-3)
+    assert found.end_current == pytest.approx(-1e-9)
+    assert found.duration == pytest.approx(3e-9)
+    with pytest.raises(characterise.CharacteriseError, match="too short"):
+        characterise.window(wave, 1.2, 2.98e-9, 3e-9, "state", "case")
+
+
+def test_window_grows_with_the_load():
+    assert characterise.output_phase(0.0186, 0.001) < characterise.output_phase(0.0186, 0.108)
+    assert characterise.output_phase(0.0186, 0.108) - characterise.phase(0.0186) == pytest.approx(2.16e-9)
+
+
+# the pulse-width search at its floor
+
+def test_pulse_search_at_its_floor_says_so():
+    """A cell that works at the narrowest pulse the ramp allows gives that pulse as a bound."""
+    ramp = 2.105e-9
+    found = characterise.least_pulse(lambda width: -0.05, ramp)
+    print(f"at the floor: {found}", flush=True)
+    assert found == characterise.Constraint(ramp, floor=True)
+    inside = characterise.least_pulse(lambda width: 0.0 if width >= ramp + 0.3e-9 else 0.2, ramp)
+    print(f"inside: {inside}", flush=True)
+    assert not inside.floor and ramp + 0.3e-9 <= inside.value <= ramp + 0.3e-9 + characterise.RESOLUTION
 
 
 # stimulus

@@ -74,13 +74,19 @@ def test_swapped_edges_outside_tolerance(paths, tables, name):
 
 # refusals
 
+# the second stage of the data path: its delay and arrival, and the delay 0.1 ns short
+SECOND_STAGE = [line for line in REPORT.splitlines() if line.startswith("path_stage data ")][1].split()
+DELAY_AND_ARRIVAL = " ".join(SECOND_STAGE[-2:])
+SHORT_DELAY = f"{float(SECOND_STAGE[-2]) - 0.1:.6f} {SECOND_STAGE[-1]}"
+
+
 @pytest.mark.parametrize("old, new, message", [
     pytest.param("0.050323 0.011119", "0.050323 0.011119pF", "'0.011119pF' is not a number", id="garbled_figure"),
     pytest.param("stage_1.bit_0 aster_latch_cascst_1 D Q fall fall", "stage_1.bit_0 aster_latch_cascst_1 D Q fall",
                  "cannot read 'path_stage data stage_1.bit_0", id="field_missing"),
     pytest.param("path_report path request", "Warning: unannotated net\npath_report path request",
                  "cannot read 'Warning", id="line_of_sta"),
-    pytest.param("0.230899 0.322644", "0.130899 0.322644", "arrival 0.322644 is not", id="arrival_not_the_sum"),
+    pytest.param(DELAY_AND_ARRIVAL, SHORT_DELAY, f"arrival {SECOND_STAGE[-1]} is not", id="arrival_not_the_sum"),
     pytest.param("path_report end\n", "", "no 'path_report end' as its last line", id="end_missing"),
     pytest.param("path_report path request req_in req_out min\n", "", "outside its path", id="path_line_missing"),
 ])

@@ -243,11 +243,12 @@ def test_specify_timing_unknown_cell():
 
 # C-element timing from the Liberty view
 
-def asymmetric_library(arcs=("A rise", "A fall", "BP rise")):
+def asymmetric_library(arcs=("A rise", "A fall", "A fall, BP high", "BP rise"), high_base=0.12):
     """The asymmetric C-element with plane tables: at 0.05 ns and 0.01 pF each is its base + 0.125."""
     kind = muller.ASYMMETRIC
     tables = {"A rise": ("A", "cell_rise", 0.1, kind.rise_when("A")),
-              "A fall": ("A", "cell_fall", 0.11, kind.fall_when("A")),
+              "A fall": ("A", "cell_fall", 0.11, kind.fall_when("A", 0)),
+              "A fall, BP high": ("A", "cell_fall", high_base, kind.fall_when("A", 1)),
               "BP rise": ("BP", "cell_rise", 0.2, kind.rise_when("BP"))}
     timing = [TimingArc(pin, "combinational", "positive_unate", {name: plane(base, 0.5, 10.0, SLEW, LOAD)}, when=when)
               for pin, name, base, when in (tables[arc] for arc in arcs)]
@@ -257,19 +258,23 @@ def asymmetric_library(arcs=("A rise", "A fall", "BP rise")):
     return write_library(Library("timed_typ_1p20V_25C", "typ", 25.0, 1.2, [cell]), "tests/test_verilog.py")
 
 
-def test_asymmetric_timing_and_model_from_liberty():
-    text = asymmetric_library()
+@pytest.mark.parametrize("high_base, fall", [(0.12, 0.245), (0.10, 0.235)])
+def test_asymmetric_timing_and_model_from_liberty(high_base, fall):
+    """A's fall from the slower of its two states of BP, whichever that is."""
+    text = asymmetric_library(high_base=high_base)
     timing = celement_timing(text, "asym_test")
     print(timing)
-    assert timing == pytest.approx({"A_TO_Q_RISE": 0.225, "A_TO_Q_FALL": 0.235, "BP_TO_Q_RISE": 0.325})
+    assert timing == pytest.approx({"A_TO_Q_RISE": 0.225, "A_TO_Q_FALL": fall, "BP_TO_Q_RISE": 0.325})
     model = celement_model("asym_test", celement_kind(text, "asym_test"), timing)
-    assert "    (A => Q) = (0.225, 0.235);" in model.splitlines()
+    assert f"    (A => Q) = (0.225, {fall:.3f});" in model.splitlines()
     assert "    (BP => Q) = (0.325);" in model.splitlines()
 
 
-def test_asymmetric_timing_without_the_fall_of_a_fails():
-    with pytest.raises(LibertyError, match="no cell_fall for asym_test pin Q from A"):
-        celement_timing(asymmetric_library(("A rise", "BP rise")), "asym_test")
+@pytest.mark.parametrize("arcs, when", [(("A rise", "BP rise"), "!BP&Q"),
+                                        (("A rise", "A fall", "BP rise"), "BP&Q")])
+def test_asymmetric_timing_without_a_fall_of_a_fails(arcs, when):
+    with pytest.raises(LibertyError, match=f"no cell_fall for asym_test pin Q from A .*when {re.escape(when)}"):
+        celement_timing(asymmetric_library(arcs), "asym_test")
 
 
 def test_model_needs_a_statetable():

@@ -25,7 +25,7 @@ module aster_muller2_asym_1 (A, BP, Q);
   specify
     (A => Q) = (0.131, 0.101);
     // one value serves every edge of Q (IEEE 1364 14.3.1); a second would be a fall that BP never makes
-    (BP => Q) = (0.142);
+    (BP => Q) = (0.143);
   endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,11 @@ that signoff's `faults` check catches), the two-node strikes on the sensitive pa
 aster_latch_dice_1 and sg13g2_dlhq_1, and each latch's critical charge with its state written by
 its own inputs beside the operating point's (`make written`; doc/qcrit.rst). These figures hold
 the state from an operating point, as the specification's rows do; written, the cascode ST
-latch gives 15.96 / 12.97 fC and sg13g2_dlhq_1 8.70 / 6.89 fC.
+latch gives 15.96 / 12.97 fC and sg13g2_dlhq_1 8.70 / 6.89 fC. The Schmitt triggers' hysteresis,
+extracted, typ / slow, is 342.2 / 295.7 mV in aster_latch_st_1, 342.1 / 295.8 mV in
+aster_latch_cascst_1 and 209.1 / 188.1 mV in aster_muller2_cascst_1 (`aster-keeper hysteresis` on
+2026-12-20); signoff's benches hysteresis_st, hysteresis_cascst and hysteresis_celement measure it
+again, and rows of the same names hold it (doc/sizing.rst).
 
 | cell | GATE to Q, rise / fall | setup, D rise / fall |
 | --- | --- | --- |
@@ -117,7 +121,7 @@ c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3); none had to be replaced.
 | --- | --- |
 | doc/template.rst | the double-height template: site, rails, ties, wells, pin tracks |
 | doc/layout.rst | the layout engine and the DRC results that chose it |
-| doc/sizing.rst | device sizes of each cell |
+| doc/sizing.rst | device sizes of each cell, and the Schmitt triggers' hysteresis with its bench and rows |
 | doc/qcrit.rst | the critical-charge bench, its search, its guards and results |
 | doc/characterisation.rst | the characteriser, its constraint rules and results |
 | doc/spacing.rst | the least spacing between storage-node diffusions |
