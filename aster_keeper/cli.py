@@ -136,6 +136,17 @@ def command_written_table(args):
     print(text, flush=True)
 
 
+def command_study_compare(args):
+    from aster_keeper import study
+    found = study.compare_tables(Path(args.committed), Path(args.rebuilt), args.tables)
+    for name in args.tables:
+        print(f"study-compare: {name}: {sum(line.startswith(name) for line in found)} differences", flush=True)
+    for line in found:
+        print(f"study-compare:     {line}", flush=True)
+    if found:
+        raise study.StudyError(f"{len(found)} line(s) of the rebuilt study tables differ from the committed ones")
+
+
 def command_pairs(args):
     from aster_keeper import study
     for name in args.cells:
@@ -325,6 +336,12 @@ def main(argv=None):
     tables.add_argument("--signoff-cells", nargs="*", default=[])
     tables.add_argument("--made-by", default="make study")
     tables.set_defaults(run=command_qcrit_tables)
+    compare_parser = sub.add_parser("study-compare", help="the rebuilt study tables against the committed ones, "
+                                    "the lines naming the runs aside")
+    compare_parser.add_argument("tables", nargs="+")
+    compare_parser.add_argument("--committed", required=True)
+    compare_parser.add_argument("--rebuilt", default="study")
+    compare_parser.set_defaults(run=command_study_compare)
     pairs_parser = sub.add_parser("pairs", help="two-node strikes on each sensitive pair of cells")
     pairs_parser.add_argument("cells", nargs="+")
     pairs_parser.add_argument("--out", default="build/qcrit")

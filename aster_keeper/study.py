@@ -319,3 +319,41 @@ def pair_table(corner: str, entries, runs) -> str:
                      f"{spacing:.3f} |")
     lines += ["", "Runs:", ""] + [f"- {run}" for run in runs] + [""]
     return "\n".join(lines)
+
+
+# committed tables against rebuilt ones
+
+RUNS_HEADING = "Runs:"
+
+
+def table_body(text: str, name: str) -> list[str]:
+    """A study table's lines before its list of runs, which names when and how it was made."""
+    lines = text.splitlines()
+    if RUNS_HEADING not in lines:
+        raise StudyError(f"{name} has no {RUNS_HEADING!r} section")
+    body = lines[:len(lines) - lines[::-1].index(RUNS_HEADING) - 1]
+    if not any(line.startswith("|") for line in body):
+        raise StudyError(f"{name} holds no table")
+    return body
+
+
+def table_differences(committed: str, rebuilt: str, name: str) -> list[str]:
+    """Every line of two versions of a table that differs, the lines naming the runs aside."""
+    old, new = table_body(committed, f"the committed {name}"), table_body(rebuilt, f"the rebuilt {name}")
+    found = [f"{name}, line {number}: committed {a!r}, rebuilt {b!r}"
+             for number, (a, b) in enumerate(zip(old, new), 1) if a != b]
+    if len(old) != len(new):
+        found.append(f"{name}: the committed table has {len(old)} lines before its runs, the rebuilt {len(new)}")
+    return found
+
+
+def compare_tables(committed: Path, rebuilt: Path, names) -> list[str]:
+    """Differences between the committed and the rebuilt study tables of these names; a missing table fails."""
+    found = []
+    for name in names:
+        paths = (Path(committed) / name, Path(rebuilt) / name)
+        for path in paths:
+            if not path.is_file():
+                raise StudyError(f"there is no table {path}")
+        found += table_differences(paths[0].read_text(), paths[1].read_text(), name)
+    return found

@@ -1,7 +1,7 @@
 """Verilog models of latches and C-elements with specify timing.
 
 latch_model writes a transparent-high latch and celement_model a 2-input
-C-element of one of the kinds in aster_keeper.muller, which celement_kind
+C-element of one of the kinds in aster_keeper.characterise.celement, which celement_kind
 reads off the cell's statetable and input pins in the Liberty view; given
 timing, each adds a specify block whose numbers specify_timing and
 celement_timing look up in the typical Liberty view at one input transition
@@ -139,7 +139,7 @@ def celement_keys(kind) -> list[str]:
 def celement_model(cell: str, kind, timing: dict | None, generator: str = GENERATOR) -> str:
     """Verilog of a 2-input C-element: a user-defined primitive, with specify timing when given.
 
-    kind is an aster_keeper.muller.Kind; the primitive's table is its
+    kind is an aster_keeper.characterise.celement.Kind; the primitive's table is its
     statetable, and the output starts at x, as a C-element without reset does.
     """
     for name in (cell, *kind.pins):
@@ -224,8 +224,8 @@ def statetable_rows(table: str) -> list[str]:
 
 
 def celement_kind(text: str, cell: str):
-    """The kind of C-element (aster_keeper.muller.KINDS) that a Liberty cell's statetable and input pins describe."""
-    from aster_keeper.muller import KINDS
+    """The kind of C-element (aster_keeper.characterise.celement.KINDS) that a Liberty cell's statetable and input pins describe."""
+    from aster_keeper.characterise.celement import KINDS
     group = cell_group(text, cell)
     tables = [g for g in group.groups if g.kind == "statetable"]
     if len(tables) != 1 or len(tables[0].arguments) != 2 or tables[0].attribute("table") is None:

@@ -1,11 +1,30 @@
 Characterisation
 ================
 
-The characteriser, aster_keeper/characterise.py, measures each latch on the
-netlist that ``signoff extract`` writes, with the kit's models, at every corner
-of the specification, and writes one Liberty library per corner
+The characteriser, the package aster_keeper/characterise/, measures each cell
+on the netlist that ``signoff extract`` writes, with the kit's models, at every
+corner of the specification, and writes one Liberty library per corner
 (lib/aster_typ_1p20V_25C.lib, lib/aster_slow_1p08V_125C.lib). The Verilog models
 in verilog/ take their specify delays from the typical library.
+
+The package has three levels, and a module imports only those below it
+(tests/test_characterise.py, test_package_imports_only_downward):
+
+===========  =====================  ============================================================
+level        module                 holds
+===========  =====================  ============================================================
+bottom       bench.py               grids and rules, the ngspice bench, operating points, and the
+                                    job runner, which takes the measuring function of a kind
+bottom       measures.py            energy windows, the constraint searches, pin capacitance
+kind         latch.py               a latch's measurements and jobs
+kind         celement.py            a C-element's kinds, measurements and jobs
+top          assembly.py            a cell's jobs by its kind, and each kind's Liberty cell
+===========  =====================  ============================================================
+
+A flip-flop or a mutex will be one more module at the kind level. The split
+from one module into the package left the Liberty and Verilog byte-identical:
+the committed job results of ``make lib`` on 2026-12-20, assembled by both, and
+a fresh ``make lib`` run after the split, give the same files.
 
 ======================  ==================================================
 command                 does
@@ -70,7 +89,7 @@ leakage                  static power from all sources in the six states of     
 C-elements
 ----------
 
-aster_keeper/muller.py measures a 2-input C-element (ports A B Q) on the same
+aster_keeper/characterise/celement.py measures a 2-input C-element (ports A B Q) on the same
 bench, A on the driver of D and B on the driver of GATE; the asymmetric
 C-element, below, goes through the same code. Q takes the inputs'
 value when they agree and holds while they disagree, so each edge of an input
@@ -130,7 +149,7 @@ VSS    ground
 Q rises when A and BP are both high, falls when A is low, and holds while A is
 high and BP low. The characteriser knows the cell by its ports and drives A on
 net d and BP on net gate. Each kind of C-element is one record in
-aster_keeper/muller.py, naming its inputs, its statetable and the inputs that
+aster_keeper/characterise/celement.py, naming its inputs, its statetable and the inputs that
 lower Q; the held states and the Verilog primitive's rows follow from the
 statetable, so both kinds run through the same functions.
 
@@ -139,7 +158,7 @@ rises), BP falls (Q holds 1), A falls (Q falls with BP low). Since A lowers Q
 whatever BP is, a second transient measures A's fall with BP high: BP rises, A
 rises (Q rises), A falls (Q falls). Which states of the other input an input's
 fall lowers Q in follows from the statetable (``fall_sides`` in
-aster_keeper/muller.py), so the symmetric cell keeps its one fall per input.
+aster_keeper/characterise/celement.py), so the symmetric cell keeps its one fall per input.
 BP's arc ends after its rise: A rises (Q holds 0), BP rises (Q rises). Passive
 power, pin capacitance and leakage are measured as for the symmetric cell. The
 Liberty cell holds:

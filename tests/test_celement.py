@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from aster_keeper import characterise, liberty, muller, qcrit, spec, verilog
+from aster_keeper import characterise, liberty, qcrit, spec, verilog
+from aster_keeper.characterise import celement
 from aster_keeper.library import Cell
 
 CASES = Path(__file__).parent / "cases"
@@ -91,19 +92,19 @@ def test_strikes_move_each_input():
 # statetable views
 
 def test_states_follow_agreeing_inputs():
-    assert muller.SYMMETRIC.states() == [(0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    assert celement.SYMMETRIC.states() == [(0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
 
 
 def test_asymmetric_states_and_their_conditions():
     """A low holds 0 whatever BP is; A high holds either value with BP low and 1 with BP high."""
-    states = muller.ASYMMETRIC.states()
+    states = celement.ASYMMETRIC.states()
     print(states)
     assert states == [(0, 0, 0), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
-    assert [muller.ASYMMETRIC.when(state) for state in states] == ["!A&!BP&!Q", "!A&BP&!Q", "A&!BP&!Q", "A&!BP&Q",
+    assert [celement.ASYMMETRIC.when(state) for state in states] == ["!A&!BP&!Q", "!A&BP&!Q", "A&!BP&!Q", "A&!BP&Q",
                                                                     "A&BP&Q"]
 
 
-@pytest.mark.parametrize("kind", muller.KINDS, ids=lambda kind: " ".join(kind.pins))
+@pytest.mark.parametrize("kind", celement.KINDS, ids=lambda kind: " ".join(kind.pins))
 def test_edges_of_each_input_follow_the_statetable(kind):
     """Each input's rise moves a held 0 to 1; its fall moves a held 1 to 0 only for the inputs listed as lowering Q."""
     def moves(pin, rising):
@@ -123,8 +124,8 @@ def test_edges_of_each_input_follow_the_statetable(kind):
 def test_asymmetric_ports_are_a_celement():
     pins = characterise.inputs_of(["A", "BP", "Q", "VDD", "VSS"])
     assert pins == ("celement", ("A", "BP"))
-    assert muller.kind_of(pins[1]) is muller.ASYMMETRIC
-    assert characterise.INPUTS["celement"] == tuple(kind.pins for kind in muller.KINDS)
+    assert celement.kind_of(pins[1]) is celement.ASYMMETRIC
+    assert characterise.INPUTS["celement"] == tuple(kind.pins for kind in celement.KINDS)
 
 
 @pytest.mark.parametrize("ports", [["A", "BQ", "Q", "VDD", "VSS"], ["A", "BP", "Q", "VDD"]])
@@ -137,8 +138,8 @@ def small(value):
     return liberty.Table([0.0186, 1.263], [0.001, 0.108], [[value, value], [value, value]])
 
 
-def celement_cell(rows=muller.SYMMETRIC.rows):
-    kind = muller.SYMMETRIC
+def celement_cell(rows=celement.SYMMETRIC.rows):
+    kind = celement.SYMMETRIC
     timing = [liberty.TimingArc("A", "combinational", "positive_unate",
                                 {"cell_rise": small(0.2), "rise_transition": small(0.05)}, when=kind.rise_when("A")),
               liberty.TimingArc("A", "combinational", "positive_unate",
@@ -166,7 +167,7 @@ def test_statetable_row_without_its_three_fields_fails():
 
 
 def test_arcs_name_the_other_input_and_the_state():
-    kind = muller.SYMMETRIC
+    kind = celement.SYMMETRIC
     assert (kind.rise_when("A"), kind.fall_when("A")) == ("B&!Q", "!B&Q")
     assert (kind.rise_when("B"), kind.fall_when("B")) == ("A&!Q", "!A&Q")
     text = liberty.write_library(liberty.Library("test", "tt", 25, 1.2, [celement_cell()]), "a test")
@@ -194,7 +195,7 @@ FALLS = {0: {"cell_fall": 0.3e-9, "fall_transition": 0.04e-9, "fall_power": sett
 def round_results(kind, falls=FALLS):
     """What the pool returns for each job of a C-element: each input's rise and its falls by the other input."""
     results = []
-    for job in muller.jobs(kind):
+    for job in celement.jobs(kind):
         if job[0] == "celement_arc":
             rise = {"cell_rise": 0.2e-9, "rise_transition": 0.05e-9, "rise_power": settled(2e-15)}
             result = {load: rise | {"falls": {side: falls[side] for side in kind.fall_sides(job[1])}}
@@ -211,7 +212,7 @@ def round_results(kind, falls=FALLS):
 
 
 def asymmetric_text(change=None, falls=FALLS):
-    cell = muller.liberty_cell("asym_test", 10.0, round_results(muller.ASYMMETRIC, falls), 1.2)
+    cell = characterise.celement_cell("asym_test", 10.0, round_results(celement.ASYMMETRIC, falls), 1.2)
     if change:
         change(cell)
     return liberty.write_library(liberty.Library("test", "tt", 25, 1.2, [cell]), "a test")
@@ -246,7 +247,7 @@ def test_asymmetric_liberty_cell():
     passive = [g.attribute("when") for name in ("A", "BP") for g in pin_group(cell, name).groups
                if g.kind == "internal_power"]
     assert passive == ["!BP&!Q", "!A&!Q"]
-    assert verilog.celement_kind(text, "asym_test") is muller.ASYMMETRIC
+    assert verilog.celement_kind(text, "asym_test") is celement.ASYMMETRIC
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -265,8 +266,8 @@ def test_a_fall_tables_follow_the_state_of_bp(swap):
 
 def test_fall_sides_follow_the_statetable():
     """A lowers a held 1 with BP low and with BP high; BP never lowers Q; each symmetric input with the other low."""
-    assert muller.ASYMMETRIC.fall_sides("A") == (0, 1) and muller.ASYMMETRIC.fall_sides("BP") == ()
-    assert muller.SYMMETRIC.fall_sides("A") == (0,) and muller.SYMMETRIC.fall_sides("B") == (0,)
+    assert celement.ASYMMETRIC.fall_sides("A") == (0, 1) and celement.ASYMMETRIC.fall_sides("BP") == ()
+    assert celement.SYMMETRIC.fall_sides("A") == (0,) and celement.SYMMETRIC.fall_sides("B") == (0,)
 
 
 def test_garbled_statetable_is_no_known_kind():
@@ -286,7 +287,7 @@ def test_missing_rise_of_bp_fails():
 
 def test_celement_model_text():
     timing = {"A_TO_Q_RISE": 0.2, "A_TO_Q_FALL": 0.3, "B_TO_Q_RISE": 0.21, "B_TO_Q_FALL": 0.31}
-    text = verilog.celement_model("muller_test", muller.SYMMETRIC, timing)
+    text = verilog.celement_model("muller_test", celement.SYMMETRIC, timing)
     assert text.startswith("// Generated by")
     assert "primitive muller_test_table (q, a, b);" in text and "1 0 : ? : -;" in text
     assert "(A => Q) = (0.200, 0.300);" in text and "(B => Q) = (0.210, 0.310);" in text
@@ -294,7 +295,7 @@ def test_celement_model_text():
 
 def test_asymmetric_model_text():
     timing = {"A_TO_Q_RISE": 0.2, "A_TO_Q_FALL": 0.3, "BP_TO_Q_RISE": 0.25}
-    text = verilog.celement_model("asym_test", muller.ASYMMETRIC, timing)
+    text = verilog.celement_model("asym_test", celement.ASYMMETRIC, timing)
     print(text)
     lines = text.splitlines()
     assert "primitive asym_test_table (q, a, bp);" in lines and "  reg q;" in lines and "initial" not in text
@@ -305,13 +306,13 @@ def test_asymmetric_model_text():
     assert "    (A => Q) = (0.200, 0.300);" in lines and "    (BP => Q) = (0.250);" in lines
 
 
-@pytest.mark.parametrize("kind, change", [(muller.SYMMETRIC, {"A_TO_Q_RISE": -0.001}),
-                                          (muller.SYMMETRIC, {"B_TO_Q_FALL": None}),
-                                          (muller.ASYMMETRIC, {"BP_TO_Q_RISE": None}),
-                                          (muller.ASYMMETRIC, {"BP_TO_Q_FALL": 0.31})])
+@pytest.mark.parametrize("kind, change", [(celement.SYMMETRIC, {"A_TO_Q_RISE": -0.001}),
+                                          (celement.SYMMETRIC, {"B_TO_Q_FALL": None}),
+                                          (celement.ASYMMETRIC, {"BP_TO_Q_RISE": None}),
+                                          (celement.ASYMMETRIC, {"BP_TO_Q_FALL": 0.31})])
 def test_celement_model_refuses_bad_timing(kind, change):
     timing = {"A_TO_Q_RISE": 0.2, "A_TO_Q_FALL": 0.3, f"{kind.pins[1]}_TO_Q_RISE": 0.21}
-    if kind is muller.SYMMETRIC:
+    if kind is celement.SYMMETRIC:
         timing["B_TO_Q_FALL"] = 0.31
     for key, value in change.items():
         if value is None:

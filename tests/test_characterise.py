@@ -164,7 +164,7 @@ def made_up_result(job):
 
 def made_up_text():
     results = [(job, made_up_result(job), 1) for job in characterise.jobs()]
-    cell = characterise.liberty_cell("case_latch", 10.0, results, 1.2)
+    cell = characterise.latch_cell("case_latch", 10.0, results, 1.2)
     return liberty.write_library(liberty.Library("case_library", "typ", 25.0, 1.2, [cell]), "test_characterise")
 
 
@@ -465,3 +465,46 @@ def test_leak_line_parses():
 def test_missing_or_garbled_leak_line_fails(output):
     with pytest.raises(characterise.CharacteriseError, match="no LEAK line that parses"):
         characterise.leak_line(output, "D&GATE&Q")
+
+
+# the package's levels
+
+PACKAGE = Path(__file__).resolve().parent.parent / "aster_keeper" / "characterise"
+# each module may import only modules of a lower level
+LEVELS = {"bench": 0, "measures": 1, "latch": 2, "celement": 2, "assembly": 3, "__init__": 4}
+
+
+def package_imports(path):
+    """The package's modules that a module imports."""
+    import ast
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("aster_keeper.characterise"):
+            tail = node.module.split(".")[2:]
+            found.update(tail[:1] or [alias.name for alias in node.names])
+        elif isinstance(node, ast.Import):
+            found.update(alias.name.split(".")[2] for alias in node.names
+                         if alias.name.startswith("aster_keeper.characterise."))
+    return found
+
+
+def test_package_imports_only_downward():
+    modules = sorted(path.stem for path in PACKAGE.glob("*.py"))
+    assert modules == sorted(LEVELS), f"the package holds {modules}; give each a level"
+    for name in modules:
+        imported = package_imports(PACKAGE / f"{name}.py")
+        print(f"{name} (level {LEVELS[name]}) imports {sorted(imported) or 'nothing of the package'}", flush=True)
+        assert all(LEVELS[other] < LEVELS[name] for other in imported), f"{name} imports a module at or above it"
+
+
+@pytest.mark.parametrize("source, bad", [
+    ("from aster_keeper.characterise.latch import jobs\n", True),
+    ("from aster_keeper.characterise import celement\n", True),
+    ("from aster_keeper.characterise.bench import Bench\n", False),
+])
+def test_upward_import_is_found(tmp_path, source, bad):
+    """A latch-level module that imports its neighbour or above breaks the rule; one that imports the bench does not."""
+    path = tmp_path / "latch.py"
+    path.write_text(source)
+    imported = package_imports(path)
+    assert any(LEVELS[other] >= LEVELS["latch"] for other in imported) == bad

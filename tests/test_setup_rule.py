@@ -26,9 +26,9 @@ def test_bare_capture_limit_is_late(tmp_path, monkeypatch):
     try:
         reference = characterise.combinational(bench, 0.0186, characterise.LOADS[0])["cell_rise"]
         stated = characterise.setup_search(bench, 0.0186, 0.0186, True, reference)
-        monkeypatch.setattr(characterise, "DELAY_PUSH_OUT", math.inf)
+        monkeypatch.setattr(characterise.measures, "DELAY_PUSH_OUT", math.inf)
         bare = characterise.setup_search(bench, 0.0186, 0.0186, True, reference)
-        monkeypatch.setattr(characterise, "DELAY_PUSH_OUT", 0.10)
+        monkeypatch.setattr(characterise.measures, "DELAY_PUSH_OUT", 0.10)
 
         def late_at(gap):
             d, g = 0.0186e-9, 0.0186e-9

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from aster_keeper import muller
+from aster_keeper.characterise import celement
 from aster_keeper.liberty import Cell, Library, LibertyError, Pin, Table, TimingArc, write_library
 from aster_keeper.verilog import (VerilogError, celement_kind, celement_model, celement_timing, latch_model,
                                   specify_timing)
@@ -245,7 +245,7 @@ def test_specify_timing_unknown_cell():
 
 def asymmetric_library(arcs=("A rise", "A fall", "A fall, BP high", "BP rise"), high_base=0.12):
     """The asymmetric C-element with plane tables: at 0.05 ns and 0.01 pF each is its base + 0.125."""
-    kind = muller.ASYMMETRIC
+    kind = celement.ASYMMETRIC
     tables = {"A rise": ("A", "cell_rise", 0.1, kind.rise_when("A")),
               "A fall": ("A", "cell_fall", 0.11, kind.fall_when("A", 0)),
               "A fall, BP high": ("A", "cell_fall", high_base, kind.fall_when("A", 1)),

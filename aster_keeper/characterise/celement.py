@@ -1,4 +1,4 @@
-"""C-element characteriser.
+"""C-element characteriser: the measurements of a 2-input C-element.
 
 Measures a 2-input C-element as aster_keeper.characterise measures a
 latch: on the netlist that ``signoff extract`` writes, with straight input
@@ -29,9 +29,10 @@ lowers Q.
 
 from dataclasses import dataclass
 
-from aster_keeper import liberty, waves
-from aster_keeper.characterise import (LEAD, LOADS, QUICK, TRANSITIONS, Bench, CharacteriseError, Edge, begin,
-                                       net_energy, operating_point, output_phase, phase, pin_capacitance, window)
+from aster_keeper import waves
+from aster_keeper.characterise.bench import (LEAD, LOADS, QUICK, TRANSITIONS, Bench, CharacteriseError, Edge, begin,
+                                             operating_point, output_phase, phase)
+from aster_keeper.characterise.measures import window
 
 # statetable symbols: input and state levels, and the next state
 LEVELS = {"L": (0,), "H": (1,), "-": (0, 1)}
@@ -250,65 +251,3 @@ def measure_job(job, bench):
     else:
         raise CharacteriseError(f"unknown job {job}")
     return result
-
-
-def liberty_cell(cell: str, area: float, results, vdd: float) -> "liberty.Cell":
-    """The Liberty cell of a C-element from its jobs' results at a supply of vdd (units: ns, pF, pJ, pW).
-
-    The kind follows from the inputs that the arc jobs moved. An input that lowers Q in both states of
-    the other input gets its output energy in two groups, one for each state of that input, so that no
-    edge is counted twice.
-    """
-    by_job = {job: result for job, result, _ in results}
-    kind = kind_of(sorted({job[1] for job in by_job if job[0] == "celement_arc"}))
-    ns, pj, pf = 1e9, 1e12, 1e12
-    held = by_job[("celement_leakage",)]
-
-    def figure(name, value, scale):
-        # energies are windows, less the held state's leakage; delays and slews are seconds
-        return (net_energy(value, held["supply"], vdd) if name.endswith("power") else value) * scale
-
-    def grid(pin, name, scale, side=None):
-        def value(t, load):
-            found = by_job[("celement_arc", pin, t)][load]
-            return figure(name, found[name] if side is None else found["falls"][side][name], scale)
-        return liberty.Table(list(TRANSITIONS), list(LOADS), [[value(t, load) for load in LOADS] for t in TRANSITIONS])
-
-    timing, power = [], []
-    for pin in kind.pins:
-        other, sides = kind.other(pin), kind.fall_sides(pin)
-        timing.append(liberty.TimingArc(pin, "combinational", "positive_unate",
-                                        {"cell_rise": grid(pin, "cell_rise", ns),
-                                         "rise_transition": grid(pin, "rise_transition", ns)},
-                                        when=kind.rise_when(pin)))
-        for side in sides:
-            timing.append(liberty.TimingArc(pin, "combinational", "positive_unate",
-                                            {"cell_fall": grid(pin, "cell_fall", ns, side),
-                                             "fall_transition": grid(pin, "fall_transition", ns, side)},
-                                            when=kind.fall_when(pin, side)))
-        rise = grid(pin, "rise_power", pj)
-        if len(sides) < 2:
-            # an input that never lowers Q has no fall energy: liberty writes a scalar zero
-            fall = grid(pin, "fall_power", pj, sides[0]) if sides else None
-            power.append(liberty.PowerArc(pin, None, rise, fall))
-        else:
-            # Q rises from this input only with the other input high
-            power.append(liberty.PowerArc(pin, other, rise, grid(pin, "fall_power", pj, 1)))
-            power.append(liberty.PowerArc(pin, f"!{other}", None, grid(pin, "fall_power", pj, 0)))
-    q = liberty.Pin("Q", "output", state_function="IQ", internal_node="IQ", max_capacitance=LOADS[-1],
-                    min_capacitance=LOADS[0], timing=timing, power=power)
-
-    def passive(pin, edge):
-        return liberty.Table(list(TRANSITIONS), None,
-                             [[figure("power", by_job[("celement_passive", t)][(pin, edge)], pj)
-                               for t in TRANSITIONS]])
-
-    inputs = []
-    for pin in kind.pins:
-        capacitance = {name: value * pf for name, value in pin_capacitance(by_job[("celement_inputs",)][pin]).items()}
-        inputs.append(liberty.Pin(pin, "input", max_transition=TRANSITIONS[-1], **capacitance,
-                                  power=[liberty.PowerArc(None, f"!{kind.other(pin)}&!Q", passive(pin, "rise"),
-                                                          passive(pin, "fall"))]))
-    states = held["states"]
-    mean_leakage = sum(value for _, value in states) / len(states)
-    return liberty.Cell(cell, area, [q, *inputs], states, mean_leakage, statetable=kind.statetable)
