@@ -24,7 +24,7 @@ from aster_keeper.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 FAULTS = Path(__file__).parent / "faults"
-STORED = CASES / "hysteresis_st_typ_1p20V_25C.log"
+STORED = CASES / "hysteresis_st_typ_1p20V_25C.out"
 TYPICAL = spec.corner("typ_1p20V_25C")
 ST = "aster_latch_st_1"
 SCHEMATIC = Path(f"cells/{ST}.spice")
