@@ -23,9 +23,16 @@ supply of the rails that the held state calls for, in every step;
 otherwise the cell does not hold the state and the search fails, so a
 cell that follows its input or never stores can never read as "no flip".
 
-The search scans fixed charges on a logarithmic scale, then bisects on a
-log scale from the lowest flipping scan point downwards until the bracket
-is narrower than its share of the upper end. It reports the upper end and
+The search first strikes at the top of its range. A strike that pushes
+its node further towards the rail that the node holds (within the
+held-state band of that rail before the strike) ends there when the cell
+holds, as "no flip at 200 fC, towards its rail": on the five central
+cells no such strike flipped at any charge, and the disturbance it left
+grew with the charge, so the top is its worst case (doc/qcrit.rst). Every
+other strike, and one towards its rail that flips at the top, scans fixed
+charges on a logarithmic scale, then bisects on a log scale from the
+lowest flipping scan point downwards until the bracket is narrower than
+its share of the upper end. It reports the upper end and
 confirms both ends in a fresh ngspice process. Every step prints one
 status line, which the harness parses and checks: the flip is decided
 again here from the printed voltages, the charge delivered through the
@@ -55,6 +62,8 @@ WRITE_DATA_MOVE = 0.4e-9
 WRITE_STRIKE = 0.6e-9
 # a held node lies within this share of the supply from its rail
 HOLD_BAND = 0.10
+# a strike towards its node's rail reaches the node when it pushes it this share of the supply past its level
+TOWARDS_REACH = 0.25
 
 STEP_KEYS = ("phase", "index", "q", "delivered", "q_before", "q_early", "q_late",
              "state_before", "state_early", "state_late", "node_before", "node_max", "node_min", "node_late",
@@ -118,19 +127,24 @@ class Step:
 @dataclass
 class SearchResult:
     strike: Strike
-    outcome: str           # "flip", "first" (flips at the lowest scan point) or "none"
+    outcome: str           # "flip", "first" (flips at the lowest scan point), "none", or "towards" (holds at the top,
+                           # struck towards its rail)
     low: float             # bracket lower end (C); 0 for "first"
-    high: float            # reported figure (C): bracket upper end, lowest scan point, or the scan's top for "none"
+    high: float            # reported figure (C): bracket upper end, lowest scan point, or the range's top
     steps: list = field(default_factory=list)
 
     @property
     def flipped(self):
-        return self.outcome != "none"
+        return self.outcome not in ("none", "towards")
 
     @property
     def sort_key(self):
-        """No flip sorts above every finite value."""
-        return math.inf if self.outcome == "none" else self.high
+        """No flip sorts above every finite value, and a full search's no flip before one towards a rail."""
+        if self.outcome == "none":
+            return (math.inf, 0)
+        if self.outcome == "towards":
+            return (math.inf, 1)
+        return (self.high, 0)
 
 
 # netlists
@@ -380,17 +394,38 @@ def decide_flip(values: dict, vdd: float) -> bool:
 
 # the search
 
-def search(simulate, pulse, strike: Strike) -> SearchResult:
-    """Scan upwards to the first flip, then bisect on a log scale below it.
+def towards_rail(step: Step, strike: Strike, vdd: float) -> bool:
+    """The strike pushes its node further towards the rail that the node sits at before the strike."""
+    if strike.partner:
+        return False
+    before, band = step.values["node_before"], HOLD_BAND * vdd
+    return (strike.polarity > 0 and before >= vdd - band) or (strike.polarity < 0 and before <= band)
+
+
+def search(simulate, pulse, strike: Strike, vdd: float) -> SearchResult:
+    """Scan upwards to the first flip, then bisect on a log scale below it; a strike towards its node's rail
+    goes from the first scan point to the top, and ends there if the cell holds.
 
     simulate(charge, phase, index) returns a Step. The scan stops at its
     first flipping point, since the bisection starts from the lowest one.
+    The first scan point reads the struck node before the strike; a strike
+    towards its rail then runs at the top once, and if the cell flips there
+    the scan goes on, with that run as its last point.
     """
     points = search_points(pulse)
-    steps, first = [], None
-    for k, charge in enumerate(points):
-        steps.append(simulate(charge, "scan", k))
-        if steps[-1].flipped:
+    steps, first, top = [simulate(points[0], "scan", 0)], None, None
+    if steps[0].flipped:
+        first = 0
+    elif towards_rail(steps[0], strike, vdd):
+        top = simulate(points[-1], "top", 0)
+        steps.append(top)
+        if not top.flipped:
+            return SearchResult(strike, "towards", points[-1], points[-1], steps)
+    for k in range(1, len(points)) if first is None else ():
+        step = top if top is not None and k == len(points) - 1 else simulate(points[k], "scan", k)
+        if step is not top:
+            steps.append(step)
+        if step.flipped:
             first = k
             break
     if first is None:
@@ -418,15 +453,15 @@ def bisection_steps(low, high, bracket):
     return max(0, math.ceil(math.log2(math.log(high / low) / target)))
 
 
-def check_trace(result: SearchResult, pulse):
-    """The steps are the search that the scan and the flips call for."""
+def check_trace(result: SearchResult, pulse, vdd):
+    """The steps are the search that the top strike, the scan and the flips call for."""
     def replay(charge, phase, index):
         matching = [s for s in result.steps if s.phase == phase and s.index == index]
         if len(matching) != 1 or not math.isclose(matching[0].charge, charge, rel_tol=1e-6):
             raise BenchError(f"the trace of {result.strike.describe()} lacks the {phase} step {index} at {charge:.4e} C")
         return matching[0]
 
-    again = search(replay, pulse, result.strike)
+    again = search(replay, pulse, result.strike, vdd)
     if (again.outcome, again.low, again.high, len(again.steps)) != (result.outcome, result.low, result.high, len(result.steps)):
         raise BenchError(f"the trace of {result.strike.describe()} does not give its result")
 
@@ -448,6 +483,16 @@ def confirm(simulate, result: SearchResult, corner):
     top = simulate(result.high, "confirm", 0)
     if top.flipped:
         raise BenchError(f"{result.strike.describe()} flips at {result.high:.4e} C in a fresh run")
+    if result.outcome == "towards":
+        if not towards_rail(top, result.strike, corner.vdd):
+            raise BenchError(f"{result.strike.describe()} is no longer struck towards its rail in a fresh run")
+        # the node cannot leave its rail by half the supply, but the pulse must still move it past the rail
+        values, polarity = top.values, result.strike.polarity
+        pushed = values["node_max"] - values["node_before"] if polarity > 0 else values["node_before"] - values["node_min"]
+        if pushed <= TOWARDS_REACH * corner.vdd:
+            raise BenchError(f"the strike of {result.high:.4e} C on {result.strike.node} pushed it only {pushed:.3f} V "
+                             "past its level; the pulse did not reach the node")
+        return [top]
     for prefix, (node, polarity) in zip(("node", "partner"), result.strike.nodes()):
         values = top.values
         pulled = (values[f"{prefix}_max"] - values[f"{prefix}_before"] if polarity > 0
@@ -475,8 +520,8 @@ def run_strike(netlist: Path, strike: Strike, corner, pulse, folder: Path, heade
 
     (folder / "search.sp").write_text(text)
     with Session(folder / "search.sp") as session:
-        result = search(simulator(session), pulse, strike)
-    check_trace(result, pulse)
+        result = search(simulator(session), pulse, strike, corner.vdd)
+    check_trace(result, pulse, corner.vdd)
     (folder / "confirm.sp").write_text(text)
     with Session(folder / "confirm.sp") as session:
         result.steps += confirm(simulator(session), result, corner)
@@ -556,7 +601,7 @@ def describe(result: SearchResult) -> dict:
     """The figures of a result, as the study tables and signoff print them."""
     return {
         "qcrit_fC": round(result.high * 1e15, 4),
-        "qcrit_flipped": 0 if result.outcome == "none" else 1,
+        "qcrit_flipped": 1 if result.flipped else 0,
         "node": result.strike.node,
         "polarity": "+" if result.strike.polarity > 0 else "-",
         "state": result.strike.state,
@@ -568,6 +613,8 @@ def describe(result: SearchResult) -> dict:
 def format_charge(result: SearchResult) -> str:
     if result.outcome == "none":
         return f"no flip up to {result.high * 1e15:g} fC"
+    if result.outcome == "towards":
+        return f"no flip at {result.high * 1e15:g} fC, towards its rail"
     if result.outcome == "first":
         return f"<= {result.high * 1e15:g} fC"
     return f"{result.high * 1e15:.3f} fC"

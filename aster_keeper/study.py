@@ -101,6 +101,7 @@ def signoff_bench(cell: str):
     print(f"qcrit_polarity = {1 if worst['polarity'] == '+' else -1}")
     print(f"qcrit_state = {worst['state']}")
     print(f"qcrit_first_point = {1 if worst['outcome'] == 'first' else 0}")
+    print(f"qcrit_towards_rail = {1 if worst['outcome'] == 'towards' else 0}")
     print(f"qcrit_moved_input = {MOVED.index(worst['moved'])}")
     print(f"qcrit_simulations = {sum(len(r.steps) for r in results)}")
 
@@ -143,7 +144,7 @@ def from_signoff(run: Path, bench: str, cell: str, corner: str):
             if not math.isfinite(printed[name]):
                 raise StudyError(f"{log} printed {line!r}, which is no finite value")
     names = ("qcrit_fC", "qcrit_flipped", "qcrit_node_index", "qcrit_polarity", "qcrit_state", "qcrit_first_point",
-             "qcrit_moved_input")
+             "qcrit_towards_rail", "qcrit_moved_input")
     missing = [name for name in names if name not in printed]
     if missing:
         raise StudyError(f"{log} lacks {', '.join(missing)}")
@@ -164,17 +165,21 @@ def moved(printed: dict, log: Path):
 
 
 def outcome(printed: dict, log: Path) -> str:
-    """The search's outcome from the bench's printed flags: none, first (lowest scan point) or flip."""
-    flipped, first = printed["qcrit_flipped"], printed["qcrit_first_point"]
-    if flipped not in (0, 1) or first not in (0, 1) or (first and not flipped):
-        raise StudyError(f"{log} printed qcrit_flipped = {flipped:g} and qcrit_first_point = {first:g}, "
-                         "which name no outcome")
+    """The search's outcome from the bench's printed flags: none, towards (its rail, at the top), first (lowest
+    scan point) or flip."""
+    flipped, first, towards = printed["qcrit_flipped"], printed["qcrit_first_point"], printed["qcrit_towards_rail"]
+    if (flipped not in (0, 1) or first not in (0, 1) or towards not in (0, 1) or (first and not flipped)
+            or (towards and flipped)):
+        raise StudyError(f"{log} printed qcrit_flipped = {flipped:g}, qcrit_first_point = {first:g} and "
+                         f"qcrit_towards_rail = {towards:g}, which name no outcome")
     if not flipped:
-        return "none"
+        return "towards" if towards else "none"
     return "first" if first else "flip"
 
 
 def charge_text(row):
+    if row.get("outcome") == "towards":
+        return f"no flip at {row['qcrit_fC']:g}, towards its rail"
     if not row["qcrit_flipped"]:
         return f"no flip up to {row['qcrit_fC']:g}"
     if row.get("outcome") == "first":
@@ -190,9 +195,10 @@ def ratio_text(row, reference) -> str:
     give no ratio.
     """
     ratio = row["qcrit_fC"] / reference["qcrit_fC"]
-    above = {"none": 1, "first": -1}.get(row.get("outcome") or ("flip" if row["qcrit_flipped"] else "none"), 0)
-    below = {"none": -1, "first": 1}.get(reference.get("outcome") or
-                                         ("flip" if reference["qcrit_flipped"] else "none"), 0)
+    above = {"none": 1, "towards": 1, "first": -1}.get(row.get("outcome") or
+                                                       ("flip" if row["qcrit_flipped"] else "none"), 0)
+    below = {"none": -1, "towards": -1, "first": 1}.get(reference.get("outcome") or
+                                                        ("flip" if reference["qcrit_flipped"] else "none"), 0)
     if above and below and above != below:
         return "-"
     sense = above or below

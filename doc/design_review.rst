@@ -253,6 +253,54 @@ the plan; this table says where the project stands.
        test_pair_search_in_both_orders (sg13g2_dlhq_1's qint and qint_b
        struck in both orders give 6.777 fC per node).
 
+Fourth round of the plan's review
+---------------------------------
+
+Findings 16, 17 and 22 of the plan's design review, after the third landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - fix
+     - status
+   * - 16
+     - The plan still gave the characteriser's first maximum step (a
+       twentieth of the input transition), which cost 577 core-seconds a
+       latch corner, where the project had moved to 50 ps.
+     - The plan states the 50 ps step and its measured effect.
+     - covered: doc/characterisation.rst states the 50 ps step and what it
+       moved against the earlier limit (0.5 ps of delay, 1.7 ps of slew);
+       aster_keeper/characterise/bench.py, MAX_STEP.
+   * - 17
+     - The budget added up only at unmeasured targets: at 5.0 core-seconds a
+       search and 94 a latch corner, thirteen cells need about 69 minutes on
+       two cores.
+     - Cheaper searches (the towards-rail stop, one process a cell, the
+       interpolating bisection) and characterisation, measured on two cores.
+     - open: the towards-rail stop is built (finding 22); one process a
+       cell, the interpolating bisection and the characteriser's cost are
+       not, and signoff/pending keeps plan:budget:qcrit_search and
+       plan:budget:characterisation with the two-core figures of
+       doc/budget.rst.
+   * - 22
+     - The towards-rail rule's reasons were wrong (a stack node with only
+       PMOS diffusion can collect only its towards-rail polarity), though
+       its result held.
+     - The rule is stated with its measured reason and the one-diffusion
+       stack nodes named.
+     - covered: doc/qcrit.rst (Strikes towards a rail) with
+       ``probes/towards_rail_scan.py`` on the extracted netlists of the five
+       central cells at both corners (2026-12-20): 96 strikes towards their
+       rail, none flipped at any scan point; tests/test_qcrit.py,
+       test_towards_rail_ends_at_the_top (0.119 V inside the band and 0.121
+       V outside, both polarities), test_towards_rail_must_push_the_node,
+       test_towards_rail_that_flips_at_the_top_gets_the_search,
+       test_full_search_no_flip_sorts_before_towards. The input-stack
+       nodes of the same finding are item 6 of the second repair.
+
 Repair of the landed tree
 -------------------------
 

@@ -170,16 +170,63 @@ One ngspice process, kept open in pipe mode, runs a whole search:
 1. a scan of eight points from 0.1 fC to 200 fC on a logarithmic scale, from
    the lowest upwards, which stops at its first flipping point: the bisection
    only needs the lowest one;
-2. if no point flips, the result is "no flip up to 200 fC";
-3. if the lowest point flips, the result is "flips at 0.1 fC or less";
-4. otherwise it bisects on a log scale from the lowest flipping point
+2. if the first point does not flip and the strike pushes its node further
+   towards the rail that the node holds (below), the next run is the scan's
+   top, 200 fC; if the cell holds there, the result is "no flip at 200 fC,
+   towards its rail", and otherwise the scan goes on from its second point,
+   with that run as its last;
+3. if no point flips, the result is "no flip up to 200 fC";
+4. if the lowest point flips, the result is "flips at 0.1 fC or less";
+5. otherwise it bisects on a log scale from the lowest flipping point
    downwards until the bracket is narrower than 0.5% of its upper end (eight
    halvings), and reports the upper end.
 
 A fresh ngspice process then confirms the result: the bracket's lower end holds
 and its upper end flips; or the lowest point flips; or, for "no flip", a 200 fC
 strike pulls the struck node more than VDD/2 from its held value, which shows
-that the pulse reached it.
+that the pulse reached it. A strike towards its rail cannot pull its node that
+far, since the node's junctions clamp it a little past the rail; its
+confirmation at 200 fC must hold, must still find the node at its rail, and
+must push it more than a quarter of the supply past its level.
+
+Strikes towards a rail
+~~~~~~~~~~~~~~~~~~~~~~
+
+A strike runs towards its node's rail when the node, read 20 ps before the
+strike at the first scan point (for a C-element, after its input moved), lies
+within 10% of the supply of a rail and the pulse drives it further that way:
+into a node at VDD, out of a node at 0. The reason to stop such a strike at the
+top is measured, not physical: every strike of this kind on the five central
+cells held at every charge of the scan (the table below), and the plan's design
+review (finding 22) found on the schematics at typ_1p20V_25C that the
+disturbance such a strike leaves on Q and the state node grows with the charge
+up to 200 fC, so the top is its worst case. A stack node with only PMOS diffusion (k1, st1, fb1) can collect only
+positive charge, which is its towards-rail polarity when it sits at VDD, so such
+a strike is not unphysical; it is only harmless to the cell. Two-node strikes
+never stop early, and every strike away from a rail, DICE's included, and every
+strike on a node between the rails keeps the full search.
+
+``python probes/towards_rail_scan.py build/probe/towards_rail`` ran all eight scan
+points of every strike of the five central cells on their extracted netlists,
+with no early stop (2026-12-20):
+
+======================  =======  =================  =================  =======================
+cell                    strikes  towards its rail,  of those, flipped  least push past the level
+                                 typ / slow         at a scan point    at 200 fC, typ / slow
+======================  =======  =================  =================  =======================
+aster_latch_ref_1       12       6 / 6              0                  0.981 / 0.851 V
+aster_latch_st_1        20       8 / 8              0                  0.974 / 0.852 V
+aster_latch_cascst_1    24       8 / 8              0                  0.983 / 0.865 V
+aster_latch_dice_1      16       8 / 8              0                  0.986 / 0.864 V
+aster_muller2_cascst_1  56       18 / 18            0                  0.951 / 0.833 V
+======================  =======  =================  =================  =======================
+
+Each such strike now costs three simulations (the first scan point, the top and
+its confirmation) where it cost nine; a strike that flips pays one run more
+than before only if it is towards its rail and flips at the top. On
+aster_latch_ref_1's and aster_latch_cascst_1's schematics at typ_1p20V_25C the
+searches went from 152 to 116 and from 275 to 227 simulations, with the same
+least critical charge (11.713 and 16.306 fC).
 
 Guards
 ------

@@ -52,7 +52,7 @@ def test_keeperless_copy_flips_below_the_cell_and_the_hand_figure(tmp_path):
     print(f"x held high, negative strike: without keeper {qcrit.format_charge(bare)}, with keeper "
           f"{qcrit.format_charge(kept)}; hand figure {hand * 1e15:.2f} fC (gate {gate * 1e15:.2f} fF)")
     assert bare.outcome == "flip"
-    assert bare.high < kept.sort_key
+    assert bare.sort_key < kept.sort_key
     assert bare.high < hand
 
 

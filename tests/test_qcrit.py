@@ -73,11 +73,16 @@ def test_polarity_sense(tmp_path):
 
 # the search, on a fake cell with a known threshold
 
-def fake(threshold, calls=None):
+VDD = TYPICAL.vdd
+
+
+def fake(threshold, calls=None, node_before=0.6, pushed=1.0):
+    """A cell that flips from threshold up; its struck node sits at node_before and moves pushed volts."""
     def simulate(charge, phase, index):
         if calls is not None:
             calls.append((phase, index, charge))
-        return qcrit.Step(phase, index, charge, charge >= threshold, {})
+        values = {"node_before": node_before, "node_max": node_before + pushed, "node_min": node_before - pushed}
+        return qcrit.Step(phase, index, charge, charge >= threshold, values)
     return simulate
 
 
@@ -90,23 +95,23 @@ def test_scan_points():
 
 
 def test_flip_inside():
-    result = qcrit.search(fake(13.85e-15), PULSE, strike())
+    result = qcrit.search(fake(13.85e-15), PULSE, strike(), VDD)
     print(f"bracket ({result.low:.5e}, {result.high:.5e}] in {len(result.steps)} steps")
     assert result.outcome == "flip"
     assert result.low < 13.85e-15 <= result.high
     assert result.high - result.low < PULSE.bracket * result.high
-    qcrit.check_trace(result, PULSE)
+    qcrit.check_trace(result, PULSE, VDD)
 
 
 def test_flip_at_first_scan_point():
-    result = qcrit.search(fake(0.05e-15), PULSE, strike())
+    result = qcrit.search(fake(0.05e-15), PULSE, strike(), VDD)
     assert result.outcome == "first" and result.high == pytest.approx(0.1e-15)
     assert len(result.steps) == 1
 
 
 def test_scan_stops_at_its_first_flip():
     calls = []
-    result = qcrit.search(fake(13.85e-15, calls), PULSE, strike())
+    result = qcrit.search(fake(13.85e-15, calls), PULSE, strike(), VDD)
     scanned = [charge for phase, _, charge in calls if phase == "scan"]
     print(f"scan: {', '.join(f'{q * 1e15:.3f}' for q in scanned)} fC")
     assert scanned == qcrit.search_points(PULSE)[:len(scanned)]
@@ -115,15 +120,82 @@ def test_scan_stops_at_its_first_flip():
 
 
 def test_no_flip():
-    result = qcrit.search(fake(300e-15), PULSE, strike())
+    """A node between its rails gets the whole scan."""
+    result = qcrit.search(fake(300e-15), PULSE, strike(), VDD)
     assert result.outcome == "none" and not result.flipped
     assert result.high == pytest.approx(200e-15)
+    assert [(step.phase, step.index) for step in result.steps] == [("scan", k) for k in range(8)]
+
+
+# strikes towards the struck node's rail
+
+@pytest.mark.parametrize("polarity, before, towards", [
+    (1, VDD, True), (1, VDD - 0.119, True), (1, VDD - 0.121, False),   # into a node at VDD
+    (-1, 0.0, True), (-1, 0.119, True), (-1, 0.121, False),           # out of a node at 0
+    (1, 0.0, False), (-1, VDD, False),                                 # away from the rail
+])
+def test_towards_rail_ends_at_the_top(polarity, before, towards):
+    calls = []
+    result = qcrit.search(fake(300e-15, calls, node_before=before), PULSE, strike(polarity=polarity), VDD)
+    print(f"polarity {polarity:+d}, node at {before:.3f} V: {result.outcome} after {len(calls)} strikes")
+    assert (result.outcome == "towards") == towards
+    assert len(calls) == (2 if towards else 8)
+    assert not result.flipped and result.high == pytest.approx(200e-15)
+    qcrit.check_trace(result, PULSE, VDD)
+
+
+def test_towards_rail_that_flips_at_the_top_gets_the_search():
+    """The scan goes on from its second point, with the top run as its last point."""
+    calls = []
+    result = qcrit.search(fake(150e-15, calls, node_before=VDD), PULSE, strike(polarity=1), VDD)
+    assert result.outcome == "flip" and result.low < 150e-15 <= result.high
+    expected = [("scan", 0), ("top", 0)] + [("scan", k) for k in range(1, 7)] + [("bisect", 0)]
+    assert [(phase, index) for phase, index, _ in calls][:9] == expected
+    qcrit.check_trace(result, PULSE, VDD)
+
+
+def test_pair_is_never_towards_a_rail():
+    pair = strike(polarity=1, partner="lo1", partner_polarity=1)
+    result = qcrit.search(fake(300e-15, node_before=VDD), PULSE, pair, VDD)
+    assert result.outcome == "none"
+
+
+@pytest.mark.parametrize("pushed, fails", [(0.299, True), (0.301, False)])
+def test_towards_rail_must_push_the_node(pushed, fails):
+    """At the top, such a strike must move its node a quarter of the supply past its level (0.3 V at typical)."""
+    result = qcrit.search(fake(300e-15, node_before=VDD), PULSE, strike(polarity=1), VDD)
+    confirm = fake(300e-15, node_before=VDD, pushed=pushed)
+    if fails:
+        with pytest.raises(qcrit.BenchError, match="did not reach the node"):
+            qcrit.confirm(confirm, result, TYPICAL)
+    else:
+        assert len(qcrit.confirm(confirm, result, TYPICAL)) == 1
+
+
+def test_towards_rail_confirmation_that_does_not_hold_fails():
+    result = qcrit.search(fake(300e-15, node_before=VDD), PULSE, strike(polarity=1), VDD)
+    with pytest.raises(qcrit.BenchError, match="flips at"):
+        qcrit.confirm(fake(150e-15, node_before=VDD), result, TYPICAL)
+    with pytest.raises(qcrit.BenchError, match="no longer struck towards its rail"):
+        qcrit.confirm(fake(300e-15, node_before=0.6), result, TYPICAL)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_full_search_no_flip_sorts_before_towards(order):
+    towards = qcrit.search(fake(300e-15, node_before=VDD), PULSE, strike(node="nq", polarity=1), VDD)
+    none = qcrit.search(fake(300e-15), PULSE, strike(node="in1", polarity=1), VDD)
+    flip = qcrit.search(fake(13.85e-15), PULSE, strike(node="lo1"), VDD)
+    pair = [towards, none] if order else [none, towards]
+    assert qcrit.least(pair) is none
+    assert qcrit.least(pair + [flip] if order else [flip] + pair) is flip
+    assert qcrit.format_charge(towards) == "no flip at 200 fC, towards its rail"
+    assert qcrit.describe(towards)["qcrit_flipped"] == 0
 
 
 @pytest.mark.parametrize("threshold, flipped", [(195e-15, 1), (199.9e-15, 1), (200.1e-15, 0)])
 def test_flip_near_the_top_prints_flipped(threshold, flipped):
     """A flip at the top scan point reads above qcrit_dice's 190 fC, so only qcrit_flipped tells it from none."""
-    result = qcrit.search(fake(threshold), PULSE, strike(cell="aster_latch_dice_1", node="x1", state_node="x4"))
+    result = qcrit.search(fake(threshold), PULSE, strike(cell="aster_latch_dice_1", node="x1", state_node="x4"), VDD)
     figures = qcrit.describe(result)
     print(f"threshold {threshold * 1e15:.1f} fC: {figures['qcrit_fC']} fC, qcrit_flipped = {figures['qcrit_flipped']}")
     assert figures["qcrit_flipped"] == flipped
@@ -132,9 +204,9 @@ def test_flip_near_the_top_prints_flipped(threshold, flipped):
 
 def test_threshold_just_above_final_lower_end():
     """Finding 1: the confirmation runs at the bracket's ends, so it holds however close the threshold is."""
-    first = qcrit.search(fake(6.7e-15), PULSE, strike())
+    first = qcrit.search(fake(6.7e-15), PULSE, strike(), VDD)
     threshold = first.low * (1 + 1e-9)
-    result = qcrit.search(fake(threshold), PULSE, strike())
+    result = qcrit.search(fake(threshold), PULSE, strike(), VDD)
     print(f"threshold {threshold:.9e}, bracket ({result.low:.9e}, {result.high:.9e}]")
     assert result.low < threshold <= result.high
     steps = qcrit.confirm(fake(threshold), result, TYPICAL)
@@ -142,13 +214,13 @@ def test_threshold_just_above_final_lower_end():
 
 
 def test_confirmation_that_does_not_hold_fails():
-    result = qcrit.search(fake(13.85e-15), PULSE, strike())
+    result = qcrit.search(fake(13.85e-15), PULSE, strike(), VDD)
     with pytest.raises(qcrit.BenchError, match="does not hold in a fresh run"):
         qcrit.confirm(fake(result.high * 1.01), result, TYPICAL)
 
 
 def test_no_flip_must_move_the_node():
-    result = qcrit.search(fake(300e-15), PULSE, strike())
+    result = qcrit.search(fake(300e-15), PULSE, strike(), VDD)
 
     def weak(charge, phase, index):
         values = {"node_before": 0.0, "node_max": 0.55, "node_min": 0.0}
@@ -165,14 +237,14 @@ def test_no_flip_must_move_the_node():
 
 
 def test_tampered_trace_fails():
-    result = qcrit.search(fake(13.85e-15), PULSE, strike())
+    result = qcrit.search(fake(13.85e-15), PULSE, strike(), VDD)
     result.steps[-1].flipped = not result.steps[-1].flipped
     with pytest.raises(qcrit.BenchError):
-        qcrit.check_trace(result, PULSE)
-    shorter = qcrit.search(fake(13.85e-15), PULSE, strike())
+        qcrit.check_trace(result, PULSE, VDD)
+    shorter = qcrit.search(fake(13.85e-15), PULSE, strike(), VDD)
     shorter.steps.pop(7)
     with pytest.raises(qcrit.BenchError, match="lacks the bisect step"):
-        qcrit.check_trace(shorter, PULSE)
+        qcrit.check_trace(shorter, PULSE, VDD)
 
 
 # the flip decision

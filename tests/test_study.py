@@ -19,18 +19,20 @@ def signoff_run(folder, figure, printed):
     return folder
 
 
-def printed(figure, flipped, first):
+def printed(figure, flipped, first, towards=0):
     return {"qcrit_fC": figure, "qcrit_flipped": flipped, "qcrit_node_index": 0, "qcrit_polarity": -1,
-            "qcrit_state": 1, "qcrit_first_point": first, "qcrit_moved_input": 0, "qcrit_simulations": 151}
+            "qcrit_state": 1, "qcrit_first_point": first, "qcrit_towards_rail": towards, "qcrit_moved_input": 0,
+            "qcrit_simulations": 151}
 
 
-@pytest.mark.parametrize("figure, flipped, first, outcome, text", [
-    (11.5649, 1, 0, "flip", "11.56"),
-    (0.1, 1, 1, "first", "<= 0.1"),
-    (200, 0, 0, "none", "no flip up to 200"),
+@pytest.mark.parametrize("figure, flipped, first, towards, outcome, text", [
+    (11.5649, 1, 0, 0, "flip", "11.56"),
+    (0.1, 1, 1, 0, "first", "<= 0.1"),
+    (200, 0, 0, 0, "none", "no flip up to 200"),
+    (200, 0, 0, 1, "towards", "no flip at 200, towards its rail"),
 ])
-def test_each_outcome_reaches_the_table(tmp_path, figure, flipped, first, outcome, text):
-    run = signoff_run(tmp_path, figure, printed(figure, flipped, first))
+def test_each_outcome_reaches_the_table(tmp_path, figure, flipped, first, towards, outcome, text):
+    run = signoff_run(tmp_path, figure, printed(figure, flipped, first, towards))
     row = study.from_signoff(run, BENCH, CELL, CORNER)
     print(f"{outcome}: {row}")
     assert row["outcome"] == outcome and row["node"] == "in1" and row["polarity"] == "-"
@@ -41,6 +43,8 @@ def test_each_outcome_reaches_the_table(tmp_path, figure, flipped, first, outcom
     ({"qcrit_first_point": None}, "lacks qcrit_first_point"),
     ({"qcrit_flipped": 0, "qcrit_first_point": 1}, "name no outcome"),
     ({"qcrit_first_point": 2}, "name no outcome"),
+    ({"qcrit_towards_rail": 1}, "name no outcome"),
+    ({"qcrit_towards_rail": None}, "lacks qcrit_towards_rail"),
     ({"qcrit_moved_input": 3}, "names no input"),
     ({"qcrit_moved_input": None}, "lacks qcrit_moved_input"),
     ({"qcrit_fC": 11.6}, "printed 11.6 fC"),
