@@ -98,6 +98,43 @@ whole run                                             689         3,548
                                                                   two cores)
 ====================================================  ==========  ===========
 
+With the repairs of 2026-12-20 (the input-stack nodes of the C-element and the
+kit latch's stack nodes in the study, three hysteresis benches, two more
+faults, longer energy windows, the study tables compared), ``bash .ci/run`` on
+fresh clones with an empty HOME, limited to two cores with ``taskset -c 0,1``,
+while this session's own runs used the other six cores:
+
+====================================================  ===================  ===================
+stage                                                 be3ccd4,             1e9b2cc, the
+                                                      wall / CPU (s)       towards-rail stop,
+                                                                           wall / CPU (s)
+====================================================  ===================  ===================
+tools check, ``make setup``                           60 / 55              52 / 50
+``make test``                                         237 / 246            197 / 205
+views from source, six cells                          558 / 1,065          471 / 914
+``make block`` and its checks                         91 / 100             92 / 99
+``make gate-level`` and ``make handshake``            2 / 2                2 / 3
+``signoff run`` (SIGNOFF PASS)                        1,445 / 2,857        1,039 / 2,059
+``make study``                                        1,320 / 2,469        1,002 / 1,910
+``make report``                                       15 / 25              16 / 27
+study tables against the committed ones               1 / 0                1 / 0
+whole run                                             3,729 / 6,819        2,872 / 5,267
+                                                      (62.2 min)           (47.9 min)
+====================================================  ===================  ===================
+
+be3ccd4 overran the 60 minutes by 2.2. ``make study`` there ran 422 searches
+and 4,792 simulations (5.9 core-seconds and 11.4 simulations a search), and
+signoff's critical-charge benches 2,870 simulations.
+The towards-rail stop of 1e9b2cc (doc/qcrit.rst) cut the study to 3,832
+simulations for the same 422 searches (9.1 a search, 4.5 core-seconds) and
+signoff's benches to 2,294, and the run to 47.9 minutes, both runs green with
+SIGNOFF PASS and the study tables equal to the committed ones. The plan's 3.5
+core-seconds a search is not met. The characteriser took 40 to 76 s of wall
+time a latch corner on two workers in these runs (1e9b2cc: aster_latch_ref_1 40
+and 41 s, aster_latch_dice_1 55 and 59 s, typical and slow), about 80 to 120
+core-seconds, where the plan allows 50; the longer windows of the energy repair
+are part of it.
+
 Cost of one search and one characterisation
 -------------------------------------------
 

@@ -110,7 +110,8 @@ ngspice start-up file reads; set it in your shell when you run ngspice outside m
 
 Only a run of `signoff run signoff/aster.toml` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, the one list
-of open items, which CI prints.
+of open items, which CI prints. CI also rebuilds the study tables and fails where a figure differs from the committed
+one (`aster-keeper study-compare`, every line but those naming the runs).
 
 All packages named by the plan are served at the pinned versions (PDKMaster 0.12.1,
 c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3); none had to be replaced.
