@@ -132,13 +132,14 @@ def latch_names(stages: int = STAGES, bits: int = BITS) -> list[str]:
     return [f"stage_{stage}.bit_{bit}" for stage in range(stages) for bit in range(bits)]
 
 
-def time_value(text: str, line: str) -> float:
+def sta_number(text: str, line: str, error=HandshakeError, source="sta output") -> float:
+    """A number of a line that sta or a block script printed; sta prints inf where there is no path behind it."""
     try:
         value = float(text)
     except ValueError:
-        raise HandshakeError(f"sta output: {text!r} is not a number in {line!r}") from None
+        raise error(f"{source}: {text!r} is not a number in {line!r}") from None
     if not math.isfinite(value):
-        raise HandshakeError(f"sta output: no path behind {line!r}")
+        raise error(f"{source}: {text!r} is no finite figure (no path behind it?) in {line!r}")
     return value
 
 
@@ -170,17 +171,17 @@ def parse_output(text: str, stages: int = STAGES, bits: int = BITS) -> Arrivals:
         elif kind == "cell":
             arrivals.latches.setdefault(name, Latch()).cell = value
         elif kind == "latest" and pin == "D":
-            arrivals.latches.setdefault(latch, Latch()).data = time_value(value, line)
+            arrivals.latches.setdefault(latch, Latch()).data = sta_number(value, line)
         elif kind == "earliest_fall" and pin == "GATE":
-            arrivals.latches.setdefault(latch, Latch()).gate = time_value(value, line)
+            arrivals.latches.setdefault(latch, Latch()).gate = sta_number(value, line)
         elif kind == "slew" and pin == "D":
-            arrivals.latches.setdefault(latch, Latch()).data_slew = time_value(value, line)
+            arrivals.latches.setdefault(latch, Latch()).data_slew = sta_number(value, line)
         elif kind == "slew_fall" and pin == "GATE":
-            arrivals.latches.setdefault(latch, Latch()).gate_slew = time_value(value, line)
+            arrivals.latches.setdefault(latch, Latch()).gate_slew = sta_number(value, line)
         elif kind == "latest" and re.fullmatch(r"dout\[\d+\]", name):
-            arrivals.outputs[name] = time_value(value, line)
+            arrivals.outputs[name] = sta_number(value, line)
         elif kind == "earliest_rise" and name == "req_out":
-            arrivals.request = time_value(value, line)
+            arrivals.request = sta_number(value, line)
         else:
             raise HandshakeError(f"sta output: unexpected figure {line!r}")
     # every figure of the design
@@ -285,13 +286,14 @@ def read_input(path: Path, what: str) -> str:
         raise HandshakeError(f"no {what} at {path}") from None
 
 
-def run_sta(script: Path, prefix: str, corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path,
-            writer: str, error=HandshakeError) -> str:
+def run_sta(script: Path, corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path, writer: str,
+            error=HandshakeError) -> str:
     """One of the block's sta scripts on the routed block at one corner, in out/corner; sta's output.
 
     The script reads the kit's Liberty, the transparent view of the
-    library's, the netlist and the SPEF from PREFIX_KIT_LIBERTY,
-    PREFIX_LIBERTY, PREFIX_NETLIST and PREFIX_SPEF.
+    library's, the netlist and the SPEF through block/read_block.tcl, from
+    BLOCK_STA_KIT_LIBERTY, BLOCK_STA_LIBERTY, BLOCK_STA_NETLIST and
+    BLOCK_STA_SPEF.
     """
     netlist, spef = Path(netlist).resolve(), Path(spef).resolve()
     try:
@@ -313,8 +315,8 @@ def run_sta(script: Path, prefix: str, corner: str, netlist: Path, spef: Path, l
     view = folder / f"aster_{corner}_transparent.lib"
     view.write_text(transparent_view(liberty, cells, f"Transparent view of {liberty_path} for STA only, "
                                                      f"written by {writer}; do not edit."))
-    variables = {f"{prefix}_KIT_LIBERTY": str(kit), f"{prefix}_LIBERTY": str(view.resolve()),
-                 f"{prefix}_NETLIST": str(netlist), f"{prefix}_SPEF": str(spef)}
+    variables = {"BLOCK_STA_KIT_LIBERTY": str(kit), "BLOCK_STA_LIBERTY": str(view.resolve()),
+                 "BLOCK_STA_NETLIST": str(netlist), "BLOCK_STA_SPEF": str(spef)}
     return sta_script(script, variables, folder, error, corner)
 
 
@@ -340,7 +342,7 @@ def sta_script(script: Path, variables: dict, folder: Path, error=HandshakeError
 
 def run_corner(corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path) -> CornerResult:
     """sta on the routed block at one corner, in out/corner."""
-    output = run_sta(SCRIPT, "DATA_VALID", corner, netlist, spef, lib_folder, out, "aster_keeper.handshake")
+    output = run_sta(SCRIPT, corner, netlist, spef, lib_folder, out, "aster_keeper.handshake")
     liberty = read_input(Path(lib_folder) / f"aster_{corner}.lib", "library Liberty")
     arrivals = parse_output(output)
     check_routes(arrivals)

@@ -22,13 +22,12 @@ whose cell or arc has no table raises PathSumError.
 """
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from aster_keeper.handshake import CORNERS, ROOT, HandshakeError, kit_liberty, run_sta, transparent_view
+from aster_keeper.handshake import CORNERS, ROOT, HandshakeError, kit_liberty, run_sta, sta_number, transparent_view
 from aster_keeper.liberty import DELAY_TYPES, LibertyError, interpolate, read_tables
 
 SCRIPT = ROOT / "block" / "path_report.tcl"
@@ -103,13 +102,7 @@ class TimingPath:
 
 
 def figure(text: str, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise PathSumError(f"path report: {text!r} is not a number in {line!r}") from None
-    if not math.isfinite(value):
-        raise PathSumError(f"path report: no figure behind {line!r}")
-    return value
+    return sta_number(text, line, PathSumError, "path report")
 
 
 def parse_report(text: str) -> dict[str, TimingPath]:
@@ -261,7 +254,7 @@ def sum_line(found: PathSum) -> str:
 
 def run_report(corner: str, netlist: Path, spef: Path, lib_folder: Path, out: Path) -> str:
     """sta on the routed block with block/path_report.tcl, in out/corner; its output."""
-    return run_sta(SCRIPT, "PATH_REPORT", corner, netlist, spef, lib_folder, out, "aster_keeper.path_sum",
+    return run_sta(SCRIPT, corner, netlist, spef, lib_folder, out, "aster_keeper.path_sum",
                    PathSumError)
 
 

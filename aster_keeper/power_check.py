@@ -39,7 +39,7 @@ from pathlib import Path
 
 from aster_keeper import liberty, spec as specification, waves
 from aster_keeper.characterise import MAX_STEP, OPTIONS
-from aster_keeper.handshake import sta_script
+from aster_keeper.handshake import sta_number, sta_script
 from aster_keeper.ngspice import Session, SimulationError, header, prepare
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -427,13 +427,7 @@ class Report:
 
 
 def number(text: str, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise PowerCheckError(f"sta output: {text!r} is not a number in {line!r}") from None
-    if not math.isfinite(value):
-        raise PowerCheckError(f"sta output: {text!r} is not finite in {line!r}")
-    return value
+    return sta_number(text, line, PowerCheckError)
 
 
 ACTIVITY_LINE = re.compile(r"power_check activity (D|GATE|Q) (\S+) (\S+) (\S+)")

@@ -1,12 +1,7 @@
 # Muller-pipeline block: data and request arrivals at one corner
 #
-# Run as `sta -no_init -exit block/data_valid.tcl` with these variables set;
-# aster_keeper.handshake sets them and reads the output.
-#
-#   DATA_VALID_KIT_LIBERTY  the kit's sg13g2_stdcell Liberty at the corner
-#   DATA_VALID_LIBERTY      the transparent view of the library's Liberty at the corner
-#   DATA_VALID_NETLIST      the routed netlist (6_final.v)
-#   DATA_VALID_SPEF         its parasitics (6_final.spef)
+# Run as `sta -no_init -exit block/data_valid.tcl`; it reads the block through
+# block/read_block.tcl, whose variables aster_keeper.handshake.run_sta sets.
 #
 # The block has no clock, so every path is timed unconstrained from the ports,
 # all starting at 0. Each figure is one line "data_valid KIND NAME VALUE", in ns:
@@ -22,21 +17,7 @@
 #
 # The figures stand between the lines "data_valid begin" and "data_valid end".
 
-# inputs
-foreach name {DATA_VALID_KIT_LIBERTY DATA_VALID_LIBERTY DATA_VALID_NETLIST DATA_VALID_SPEF} {
-  if { ![info exists ::env($name)] || ![file readable $::env($name)] } {
-    error "data_valid: $name is not set to a readable file"
-  }
-}
-read_liberty $::env(DATA_VALID_KIT_LIBERTY)
-read_liberty $::env(DATA_VALID_LIBERTY)
-read_verilog $::env(DATA_VALID_NETLIST)
-link_design muller_pipeline
-read_spef $::env(DATA_VALID_SPEF)
-
-# environment, in the units of the Liberty read first: ns and pF
-set_input_transition 0.05 [all_inputs]
-set_load 0.01 [all_outputs]
+source [file join [file dirname [info script]] read_block.tcl]
 puts "data_valid begin"
 
 # path helpers

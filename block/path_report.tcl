@@ -1,12 +1,7 @@
 # Muller-pipeline block: the handshake's two paths, stage by stage
 #
-# Run as `sta -no_init -exit block/path_report.tcl` with these variables set;
-# aster_keeper.path_sum sets them and reads the output.
-#
-#   PATH_REPORT_KIT_LIBERTY  the kit's sg13g2_stdcell Liberty at the corner
-#   PATH_REPORT_LIBERTY      the transparent view of the library's Liberty at the corner
-#   PATH_REPORT_NETLIST      the routed netlist (6_final.v)
-#   PATH_REPORT_SPEF         its parasitics (6_final.spef)
+# Run as `sta -no_init -exit block/path_report.tcl`; it reads the block through
+# block/read_block.tcl, whose variables aster_keeper.handshake.run_sta sets.
 #
 # The two paths are those of block/data_valid.tcl's request margin, in the same
 # environment: the latest data path from din[0] to dout[0], and the earliest
@@ -24,21 +19,7 @@
 #
 # The lines stand between "path_report begin" and "path_report end".
 
-# inputs
-foreach name {PATH_REPORT_KIT_LIBERTY PATH_REPORT_LIBERTY PATH_REPORT_NETLIST PATH_REPORT_SPEF} {
-  if { ![info exists ::env($name)] || ![file readable $::env($name)] } {
-    error "path_report: $name is not set to a readable file"
-  }
-}
-read_liberty $::env(PATH_REPORT_KIT_LIBERTY)
-read_liberty $::env(PATH_REPORT_LIBERTY)
-read_verilog $::env(PATH_REPORT_NETLIST)
-link_design muller_pipeline
-read_spef $::env(PATH_REPORT_SPEF)
-
-# environment, as block/data_valid.tcl sets it: ns and pF
-set_input_transition 0.05 [all_inputs]
-set_load 0.01 [all_outputs]
+source [file join [file dirname [info script]] read_block.tcl]
 puts "path_report begin"
 
 # path helpers
