@@ -156,7 +156,7 @@ that no obstruction of unknown net abuts a pin.
 Results
 -------
 
-From ``make block`` on 2026-12-20 (8 cores) and the checks after it. The picture
+From ``make block`` on 2026-12-21 (8 cores) and the checks after it. The picture
 is 6_final.gds as ``make block-picture`` draws it with the kit's layer colours:
 the double-height cells, the power straps (no cell stands under their via
 columns) and the ports on the die's edges.
@@ -172,25 +172,25 @@ figure                                          value
 die                                             63.36 um by 68.04 um (4,311 um2)
 core                                            43.20 um by 45.36 um (1,959.6 um2),
                                                 six double-height rows
-instance area, without fill                     800.2 um2 (40.8% of the core)
+instance area, without fill                     807.4 um2 (41.2% of the core)
 library cells                                   16: 4 aster_muller2_cascst_1,
                                                 8 aster_latch_cascst_1, one each
                                                 of the others
 kit cells                                       39 (22 sg13g2_buf_1 with the 8 of
                                                 the matched delay, 9 sg13g2_inv_1,
-                                                8 sg13g2_and2_1) and 238 fill
+                                                8 sg13g2_and2_1) and 236 fill
 violations after detailed routing               0
 double-height cells with VSS at the bottom      16 of 16
-cell Metal2 clear of power vias                 159 shapes, none closer than 0.21 um
+cell Metal2 clear of power vias                 164 shapes, none closer than 0.21 um
 matched delay in 6_final.odb                    8 of 8 instances
-request margin, typ_1p20V_25C / slow_1p08V_125C 0.948 / 1.545 ns
-least setup margin of a stage latch             0.306 / 0.486 ns (stage_0.bit_0)
+request margin, typ_1p20V_25C / slow_1p08V_125C 0.970 / 1.580 ns
+least setup margin of a stage latch             0.307 / 0.487 ns (stage_0.bit_1)
 gate-level bench, source and routed netlist     16 of 16 tokens; 7 of 7
                                                 asymmetric steps; 8 of 8 spare
                                                 steps
 signoff ``routed``                              passes: DRC and LVS of
                                                 6_final.gds (``signoff run``
-                                                on 2026-12-20)
+                                                on 2026-12-21)
 =============================================== =================================
 
 The request margin is the earliest rise of req_out less the latest data arrival
@@ -209,14 +209,14 @@ edge, input transition, output load and OpenSTA's delays) to
 tests/cases/handshake_paths_typ_1p20V_25C.txt; aster_keeper.path_sum sums the
 Liberty tables' cell_rise or cell_fall along each path at those transitions and
 loads, and tests/test_path_sum.py checks the committed report. On the block of
-``make block`` on 2026-12-20 (the run of the results above), with the Liberty
-of ``make lib`` the same day, the sums are 1.1037 ns along the data path din[0]
+``make block`` on 2026-12-21 (the run of the results above), with the Liberty
+of ``make lib`` the same day, the sums are 1.0883 ns along the data path din[0]
 to dout[0] (an input buffer, four latches' D to Q fall and an output buffer) and
-2.0504 ns along the request path (an input buffer, four AND gates, four
+2.0565 ns along the request path (an input buffer, four AND gates, four
 C-elements' A to Q rise and the eight buffers), against OpenSTA's arrivals of
-1.1055 and 2.0534 ns,
-which hold 4.3 and 4.6 ps of wire delay. Each sum must stay within 10 ps of its
-arrival; with rise and fall swapped they come to 1.0262 and 2.2751 ns.
+1.0897 and 2.0593 ns,
+which hold 3.3 and 4.4 ps of wire delay. Each sum must stay within 10 ps of its
+arrival; with rise and fall swapped they come to 1.0098 and 2.2803 ns.
 
 The gate-level bench (block/muller_pipeline_tb.v, ``make gate-level``) resets the
 block, sends 16 two-bit tokens from a sender to a slower receiver so that the

@@ -83,7 +83,8 @@ pin capacitance          charge over swing of the driving source at 18.6 ps,    
                          is stated (below)
 leakage                  static power from all sources in the six states of      one value per state
                          D, GATE and Q, each at its own operating point with
-                         node sets on Q and the main state node
+                         node sets on Q, the main state node and the nodes of
+                         the sensitive pairs (all four of the DICE latch's)
 =======================  ======================================================  ==========================
 
 C-elements
@@ -274,9 +275,10 @@ transient are spaced by the input's span (2 ns and three ramps) and 20 ns for
 each pF of load, 2.16 ns at 108 fF, since Q's 20 to 80% time under 108 fF is
 about 0.69 ns at slow_1p08V_125C and its current dies away over several times
 that. The supply current of the state held at the window's end, at that
-state's own operating point (the leakage job's decks, with node sets on Q and
-the main state node), is taken off over the whole window, never the current at
-the window's start.
+state's own operating point (the leakage job's decks, with node sets as in the
+leakage row above), is taken off over the whole window, never the current at
+the window's start. With node sets on Q and x4 alone, the DICE latch's closed
+state with D at the other value came out in D's state at slow_1p08V_125C.
 
 Every window records the current at its end (the mean over its last 50 ps) and
 its mean current (the mean of the current's magnitude). In a window where Q
@@ -313,12 +315,14 @@ cell                   typ, before         typ, after          slow, before     
 aster_latch_ref_1      14.19 / 14.43       14.19 / 14.59       11.64 / 7.60        11.64 / 11.95
 aster_latch_st_1       25.10 / 25.24       25.15 / 25.58       20.39 / 12.99       20.45 / 20.82
 aster_latch_cascst_1   20.57 / 20.71       20.61 / 21.03       16.62 / 9.54        16.67 / 17.02
-aster_latch_dice_1     51.80 / 52.23       51.80 / 52.44       41.49 / 36.30       41.48 / 41.98
 =====================  ==================  ==================  ==================  ==================
 
 The rises under 108 fF read low the same way (D to Q rise_power of
 aster_latch_ref_1 at slow_1p08V_125C: 3.89 before, 4.48 fJ after, against 4.19
-at 1 fF).
+at 1 fF). aster_latch_dice_1, whose write gates are fed by its own
+inverters, gives 96.05 / 96.36 fJ at typ_1p20V_25C and 75.33 / 75.59 fJ at
+slow_1p08V_125C (``make lib`` on 2026-12-21): the energy of each write includes
+the current of those inverters while they overpower the interlocked ring.
 
 Input energy counted once
 -------------------------
@@ -426,9 +430,12 @@ setup, D rise / fall              73.2 / 91.1             61.3 / 37.0           
 hold, D rise / fall               -56.9 / -52.8           -44.7 / -5.6            -95.2 / -85.2           -73.7 / -8.5
 ================================  ======================  ======================  ======================  ======================
 
-aster_latch_dice_1 at the same points: D to Q 130.3 / 124.9 ps (typical) and
-207.7 / 201.7 ps (slow), GATE to Q 179.0 / 187.9 and 285.2 / 302.0 ps, setup
-59.7 / 14.6 and 100.0 / 35.5 ps, hold -48.0 / 3.1 and -79.6 / -0.6 ps.
+aster_latch_dice_1 at the same points (``make lib`` on 2026-12-21): D to Q
+310.0 / 343.5 ps (typical) and 499.5 / 546.0 ps (slow), GATE to Q 296.4 / 307.4
+and 471.5 / 488.8 ps, setup 225.5 / 257.8 and 367.9 / 417.0 ps, hold -209.1 /
+-240.0 and -340.1 / -383.9 ps. Its write passes two inverters of the base sizes
+and then overpowers the interlocked ring, so its D to Q and setup are the
+library's longest (doc/sizing.rst gives the write's margin).
 
 The Schmitt trigger doubles D to Q over the reference latch: two devices in
 series drive nq, and its hysteresis moves the switching point of in1 away from

@@ -453,12 +453,13 @@ column names the test or run that shows it fixed.
        the substitution changed nothing, every width wrote, and only the
        full-size write was asserted.
      - medium
-     - The test asserts that each run scales all eight write devices, that a
-       fiftieth of their width cannot write, and that the least multiplier
-       that writes is at most 0.5.
-     - tests/test_dice_write.py (least writing multiplier 0.261 to 0.277 for
-       both values at slow_1p08V_125C); with the devices renamed in a scratch
-       copy, both of its tests fail.
+     - The test asserts that each run scales all the devices of its group,
+       that a fiftieth of their width cannot write, and that the least
+       multiplier that writes is at most 0.5 for the eight write gates and
+       0.8 for the four write-net inverters.
+     - tests/test_dice_write.py, with D driven by sg13g2_buf_1 (least writing
+       multiplier 0.425 to 0.452 for the write gates and 0.693 to 0.737 for
+       the write-net inverters, for both values at slow_1p08V_125C).
    * - 5
      - tests/test_spacing.py did not pin the polarity-to-device sense: with
        NMOS and PMOS exchanged in collecting_spacing, every assert held.
@@ -672,11 +673,17 @@ The DICE latch
      - covered by
    * - The write must overpower the interlock at the slow corner, or the
        latch cannot be written at all there.
-     - Write gates at the base transmission-gate sizes; each fights one
-       interlocked device of its node until the ring turns over.
-     - tests/test_dice_write.py: a 2 ns write still turns the cell over at
-       0.277 times the write gates' width, not at 0.261, for both values at
-       slow_1p08V_125C, a margin of 3.6 (doc/sizing.rst).
+     - Write gates at the base transmission-gate sizes, fed by inverters at
+       the base inverter sizes; each write gate fights one interlocked device
+       of its node until the ring turns over.
+     - tests/test_dice_write.py: with D from sg13g2_buf_1, a 2 ns write still
+       turns the cell over at 0.452 times the write gates' width and at 0.737
+       times the write-net inverters', for both values at slow_1p08V_125C
+       (doc/sizing.rst).
+   * - A _1 driver on D could not write a 1 over a stored 0: D fed two write
+       gates against the ring.
+     - D drives only input inverters; db and d_buffered feed the write gates.
+     - Rows dice_write_buf, dice_write_inv, dice_write_st, both corners.
    * - A DICE whose one cross-coupling is cut (node x2's pull-up and pull-down
        both driven from x1) still passes DRC and LVS against its own
        schematic, and only its critical charge shows the fault.

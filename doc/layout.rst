@@ -119,19 +119,25 @@ reference latch: its feedback is one stacked chain that shares the in1 column
 with T1, where the reference's feedback is I2 and T2 with a third net, lo1,
 that crosses the middle rail.
 
-aster_latch_dice_1 is 5.76 um by 7.56 um (43.55 um2, 1.41 times sg13g2_dlhq_1's,
-1.20 times aster_latch_ref_1's). Its bottom half holds the clk inverter, the
-four write gates and the input inverter, which shares its db drain with the
+aster_latch_dice_1 is 6.72 um by 7.56 um (50.80 um2, 1.65 times sg13g2_dlhq_1's,
+1.40 times aster_latch_ref_1's). Its bottom half holds, from left to right, the
+buffer inverter and the clk inverter on one chain, the four write gates, and
+the two input inverters, which share one supply column and the db drain of the
 fourth write gate; its top half holds the GATE inverter, the interlocked ring
 as four node columns x1, x2, x3, x4 from left to right, and the output inverter
 on x4. Each node's two drains are joined by its own Metal2 line, which also
 crosses the middle rail to the node's write gate below, so x1, x2, x3 and x4
-cross at x = 1.86, 2.88, 3.39 and 4.36 (x4 beside its node column at 4.41,
-clear of the Q pin's access positions), and clkb at x = 0.33. The nodes of each
-sensitive pair, (x1, x3) and (x2, x4), are one node column apart;
-study/two_node_typ_1p20V_25C.md gives the distance between the drains that
-collect each pair's charges. A wider cell could move them further apart; this
-one keeps the 12 sites of the ST latch.
+cross at x = 2.325, 3.345, 3.855 and 4.825 (x4 beside its node column at 4.875,
+clear of the Q pin's access positions), and clkb at x = 0.795. d_inverted runs
+from the input inverter at the right end to the buffer inverter at the left
+end in Metal2 along y = 0.25, under the NMOS row's Via1s, and d_buffered
+reaches the first write gate's column in Metal2; the D pin holds the contact
+that joins the two input gates. The nodes of each sensitive pair, (x1, x3) and
+(x2, x4), are one node column apart; study/two_node_typ_1p20V_25C.md gives the
+distance between the drains that collect each pair's charges. A wider cell
+could move them further apart; this one takes 14 sites, two more than the ST
+latch, for the input and buffer inverters, and its first terminal stands 0.285
+um from its left side.
 
 aster_muller2_cascst_1 is 3.84 um by 7.56 um (29.03 um2, 0.94 times
 sg13g2_dlhq_1's). Its bottom half holds the input stacks and the stacked keeper,
@@ -158,9 +164,9 @@ its centre.
 The pins' access rule counts the Metal2 spacing from a via's pad to the cell's
 own Metal2 (doc/template.rst). When it came in, after the first block run, four
 cells moved one Metal2 line each, with their widths and circuits unchanged:
-nq of aster_latch_st_1 to x = 4.84, x4 of aster_latch_dice_1 to x = 4.36, and
-the x column of aster_muller2_cascst_1 to x = 1.415; aster_muller2_asym_1 grew
-from four sites to five.
+nq of aster_latch_st_1 to x = 4.84, x4 of aster_latch_dice_1 to 0.05 um left of
+its node column, and the x column of aster_muller2_cascst_1 to x = 1.415;
+aster_muller2_asym_1 grew from four sites to five.
 
 Blocks that the generators share stand once in the column placer: a pair of
 NMOS and PMOS chains on the same columns (``chain_pair``), the gate span between
@@ -168,6 +174,6 @@ them (``gate_span``), a drain strap (``drain_strap``) and Via1 on both pads of a
 column (``pads_to_metal2``). The three cells' GDS were compared by XOR before
 and after the shared blocks moved there, and are equal.
 
-``signoff run signoff/aster.toml`` on 2026-12-20 finds all six clean in DRC,
+``signoff run signoff/aster.toml`` on 2026-12-21 finds all six clean in DRC,
 LVS, extraction, LEF, originality and abutment, with each other and with
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dlhq_1.

@@ -118,9 +118,9 @@ sg13g2_dlhq_1           net4    +, 0                         85.63 / 109.05   86
 sg13g2_dlhq_1           qint    -, 1 (the cell's least)      8.74 / 6.95      8.82 / 7.07
 ======================  ======  ===========================  ===============  ===============
 
-The DICE latch's storage nodes are its four interlocked nodes; its input inverter's
-output db is no storage node, since the write gates that it drives are off
-while the latch holds. Its operating point gets node sets on all four nodes
+The DICE latch's storage nodes are its four interlocked nodes; the outputs of its
+input and buffer inverters (db, d_inverted, d_buffered) are no storage nodes,
+since the write gates that they lead to are off while the latch holds. Its operating point gets node sets on all four nodes
 (the pairs of library.py name them), so that it starts in the state asked for.
 
 Held state after a write
@@ -134,7 +134,7 @@ inputs: the latch starts transparent with D at the state, GATE falls at 0.2 ns,
 D moves to the other value at 0.4 ns, and the strike comes at 0.6 ns, 0.4 ns
 after GATE falls; the reading times follow the strike as above. study/qcrit_written.md
 holds every latch on both netlists at both corners (``make written`` on
-2026-12-20):
+2026-12-21):
 
 =====================  ==============================  ==============================  ======================
 cell                   operating point, extracted,     written, extracted,             written / operating
@@ -208,7 +208,7 @@ strike on a node between the rails keeps the full search.
 
 ``python probes/towards_rail_scan.py build/probe/towards_rail`` ran all eight scan
 points of every strike of the five central cells on their extracted netlists,
-with no early stop (2026-12-20):
+with no early stop (2026-12-21):
 
 ======================  =======  =================  =================  =======================
 cell                    strikes  towards its rail,  of those, flipped  least push past the level

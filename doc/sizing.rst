@@ -26,8 +26,8 @@ feedback transmission gate T2          0.50          0.74
 storage inverters I1, I2               0.50          0.74
 Schmitt trigger, stack and feedback    0.50          0.74
 clocked feedback inverter, all four    0.50          0.74
-DICE input inverter, write gates and   0.50          0.74
-interlocked devices
+DICE input and buffer inverters,       0.50          0.74
+write gates and interlocked devices
 output inverter I3 (_1 drive)          0.74          1.12
 =====================================  ============  ============
 
@@ -137,8 +137,11 @@ Hardening Techniques, Fig. 1 and Fig. 2 (the DICE cell, reference [3] of
 "Design and Performance Evaluation of Radiation Hardened Latches for Nanoscale
 CMOS"). Node xi is pulled up by a PMOS gated by x(i-1) and pulled down by an
 NMOS gated by x(i+1); x1 and x3 hold D, x2 and x4 its complement, and Q comes
-from x4. Four write gates, on while GATE is high, drive D onto x1 and x3 and
-db, D's complement, onto x2 and x4.
+from x4. Four write gates, on while GATE is high, drive d_buffered onto x1 and
+x3 and db onto x2 and x4. D drives only the gates of two input inverters: one
+gives db, D's complement, and the other d_inverted, from which the buffer
+inverter gives d_buffered. The current that overpowers the ring therefore
+comes from the cell's own inverters, and a _1 driver on D writes both values.
 
 ======  ======  ====================  ========  ======================
 device  kind    drain, gate, source   W (um)    role
@@ -149,12 +152,18 @@ MN1     nmos    clk, clkb, VSS        0.50      GATE buffer
 MP1     pmos    clk, clkb, VDD        0.74      GATE buffer
 MN2     nmos    db, D, VSS            0.50      input inverter
 MP2     pmos    db, D, VDD            0.74      input inverter
-MN_w1   nmos    x1, clk, D            0.50      write gate
-MP_w1   pmos    x1, clkb, D           0.74      write gate
+MN3     nmos    d_inverted, D, VSS    0.50      input inverter
+MP3     pmos    d_inverted, D, VDD    0.74      input inverter
+MN4     nmos    d_buffered,           0.50      buffer inverter
+                d_inverted, VSS
+MP4     pmos    d_buffered,           0.74      buffer inverter
+                d_inverted, VDD
+MN_w1   nmos    x1, clk, d_buffered   0.50      write gate
+MP_w1   pmos    x1, clkb, d_buffered  0.74      write gate
 MN_w2   nmos    x2, clk, db           0.50      write gate
 MP_w2   pmos    x2, clkb, db          0.74      write gate
-MN_w3   nmos    x3, clk, D            0.50      write gate
-MP_w3   pmos    x3, clkb, D           0.74      write gate
+MN_w3   nmos    x3, clk, d_buffered   0.50      write gate
+MP_w3   pmos    x3, clkb, d_buffered  0.74      write gate
 MN_w4   nmos    x4, clk, db           0.50      write gate
 MP_w4   pmos    x4, clkb, db          0.74      write gate
 MP_x1   pmos    x1, x4, VDD           0.74      node x1 pull-up
@@ -173,11 +182,24 @@ The interlocked devices take the storage inverters' base sizes, so that each
 node's restoring drive equals the reference latch's. A write must overpower
 them: each write gate fights one interlocked device of its node until the ring
 turns over, and the weakest fight is a write gate pulling a node up against its
-NMOS pull-down. The write gates take the base transmission-gate sizes, which
-leaves a margin of 3.6 at the slow corner: tests/test_dice_write.py scales the
-four write gates with the models' multiplier and finds that a 2 ns write still
-turns the cell over at 0.277 times their width, and not at 0.261, for both
-values (slow_1p08V_125C; its printout under ``make test`` on 2026-12-19).
+NMOS pull-down. The write gates take the base transmission-gate sizes and the
+inverters that feed them the base inverter sizes. tests/test_dice_write.py
+drives D from sg13g2_buf_1 and scales one group of devices at a time with the
+models' multiplier until a 2 ns write no longer turns the cell over, for both
+values at slow_1p08V_125C:
+
+=====================  ====================  ============================  ======
+group scaled           devices               least multiplier that writes  margin
+=====================  ====================  ============================  ======
+write gates            MN_w1 to MP_w4        between 0.425 and 0.452       2.2
+write-net inverters    MN2, MP2, MN4, MP4    between 0.693 and 0.737       1.4
+=====================  ====================  ============================  ======
+
+(its printout under pytest on 2026-12-21). benches/dice_write.sp writes
+the extracted cell from sg13g2_buf_1, sg13g2_inv_1 and aster_latch_st_1's Q
+with GATE high, and signoff's rows dice_write_buf, dice_write_inv and
+dice_write_st hold the number of writes that Q does not follow to 0 at both
+corners.
 
 aster_muller2_cascst_1
 ----------------------

@@ -73,7 +73,7 @@ prints the table below.
 Results
 -------
 
-Run on 2026-12-20 with::
+Run on 2026-12-21 with::
 
     make gds
     .venv/bin/python -m aster_keeper spacing

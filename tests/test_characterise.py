@@ -455,6 +455,23 @@ def test_closed_latch_d_energy_against_junction_and_overlap_charge():
 
 # leakage at the operating point
 
+@pytest.mark.parametrize("stored, high, low", [(0, ("x2", "x4"), ("x1", "x3")), (1, ("x1", "x3"), ("x2", "x4"))])
+def test_dice_operating_point_sets_all_four_nodes(stored, high, low):
+    """Q, x4 and the other three nodes, at the levels of the stored value."""
+    sets = characterise.node_sets("aster_latch_dice_1", stored, 1.2)
+    print(sets)
+    assert f"v(q)={stored * 1.2:g}" in sets.split()
+    for node in high:
+        assert f"v(xcell.{node})=1.2" in sets.split()
+    for node in low:
+        assert f"v(xcell.{node})=0" in sets.split()
+    assert len(sets.split()) == 5
+
+
+def test_operating_point_of_a_cell_without_pairs_sets_q_and_its_state_node():
+    assert characterise.node_sets("aster_latch_ref_1", 1, 1.2) == "v(q)=1.2 v(xcell.nq)=0"
+
+
 def test_leak_line_parses():
     output = "Doing analysis at TEMP = 25\nLEAK 1.2 -2.0e-10 1e-13 0\n"
     assert characterise.leak_line(output, "D&GATE&Q") == [1.2, -2.0e-10, 1e-13, 0.0]

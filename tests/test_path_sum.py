@@ -81,7 +81,7 @@ SHORT_DELAY = f"{float(SECOND_STAGE[-2]) - 0.1:.6f} {SECOND_STAGE[-1]}"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    pytest.param("0.050323 0.011119", "0.050323 0.011119pF", "'0.011119pF' is not a number", id="garbled_figure"),
+    pytest.param("0.050197 0.010634", "0.050197 0.010634pF", "'0.010634pF' is not a number", id="garbled_figure"),
     pytest.param("stage_1.bit_0 aster_latch_cascst_1 D Q fall fall", "stage_1.bit_0 aster_latch_cascst_1 D Q fall",
                  "cannot read 'path_stage data stage_1.bit_0", id="field_missing"),
     pytest.param("path_report path request", "Warning: unannotated net\npath_report path request",

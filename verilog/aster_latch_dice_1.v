@@ -16,12 +16,12 @@ module aster_latch_dice_1 (D, GATE, Q);
   assign Q = state;
 
   specify
-    // hold is -0.008 ns in the Liberty view; 0.000 written
-    (D => Q) = (0.174, 0.165);
-    (posedge GATE => (Q +: D)) = (0.220, 0.225);
-    $setup(D, negedge GATE, 0.078);
+    // hold is -0.224 ns in the Liberty view; 0.000 written
+    (D => Q) = (0.354, 0.382);
+    (posedge GATE => (Q +: D)) = (0.339, 0.346);
+    $setup(D, negedge GATE, 0.272);
     $hold(negedge GATE, D, 0.000);
-    $width(posedge GATE, 0.160);
+    $width(posedge GATE, 0.271);
   endspecify
 endmodule
 `endcelldefine

@@ -39,7 +39,7 @@ from aster_keeper.characterise.bench import (CONSTRAINT_TRANSITIONS, DELAY_PUSH_
                                              INPUTS, LEAD, LOADS, MAX_STEP, NEAR, OPTIONS, PROBES, PULSE_TRANSITIONS,
                                              QUICK, RESOLUTION, SEARCH_STEPS, SETTLE_PER_PF, SETTLED, SETTLED_SHARE,
                                              TRANSITIONS, Bench, CharacteriseError, Edge, begin, cell_ports, inputs_of,
-                                             larger, leak_line, operating_point, output_phase, phase, pwl)
+                                             larger, leak_line, node_sets, operating_point, output_phase, phase, pwl)
 from aster_keeper.characterise.measures import (Constraint, Window, bisect, boundary, delay_margin, end_share,
                                                 least_pulse, net_energy, pin_capacitance, taken, window)
 from aster_keeper.characterise.latch import (clocked, combinational, edge_times, hold_search, input_figures, jobs,

@@ -185,14 +185,10 @@ def operating_point(bench: Bench, first: int, second: int, stored: int, when: st
     an operating point with the two inputs at their levels and node sets
     on Q and the cell's main state node for the stored value.
     """
-    from aster_keeper import library
     vdd = bench.vdd
-    record = library.CELLS.get(bench.cell) or library.KIT_CELLS.get(bench.cell)
-    sets = f"v(q)={stored * vdd:g}"
-    if record is not None:
-        sets += f" v(xcell.{record.state})={(stored ^ record.state_inverted) * vdd:g}"
     name = f"leakage_{when.replace('&', '_').replace('!', 'n')}.sp"
-    (bench.folder / name).write_text(bench.deck(f"{first * vdd:g}", f"{second * vdd:g}", f".nodeset {sets}\n"))
+    (bench.folder / name).write_text(bench.deck(f"{first * vdd:g}", f"{second * vdd:g}",
+                                                f".nodeset {node_sets(bench.cell, stored, vdd)}\n"))
     with Session(bench.folder / name) as session:
         output = session.command("op\nlet vq = v(q)\nlet isup = i(vsupply)\nlet idata = i(vdata)\n"
                                  "let iclock = i(vclock)\necho LEAK $&vq $&isup $&idata $&iclock")
@@ -203,6 +199,24 @@ def operating_point(bench: Bench, first: int, second: int, stored: int, when: st
                                 f"Q is {q:.3f} V at the operating point")
     power = -vdd * supply - first * vdd * first_current - second * vdd * second_current
     return power * 1e12, supply
+
+
+def node_sets(cell: str, stored: int, vdd: float) -> str:
+    """Node sets of a stored value: Q, the cell's main state node and every node of its sensitive pairs.
+
+    A DICE latch needs all four nodes set: with Q and x4 alone, the
+    operating point of its closed state with D at the other value can come
+    out in D's state.
+    """
+    from aster_keeper import library
+    sets = {"q": stored}
+    record = library.CELLS.get(cell) or library.KIT_CELLS.get(cell)
+    if record is not None:
+        sets[f"xcell.{record.state}"] = stored ^ record.state_inverted
+        for pair in record.pairs:
+            for node in pair:
+                sets[f"xcell.{node}"] = stored ^ (node in record.complement)
+    return " ".join(f"v({node})={level * vdd:g}" for node, level in sets.items())
 
 
 def leak_line(output: str, when: str):

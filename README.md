@@ -14,13 +14,13 @@ sg13g2_dlhq_1.
 | aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 | 11.56 / 9.08 fC |
 | aster_latch_st_1 | ST latch: the reference latch with I1 replaced by a six-transistor Schmitt trigger | D GATE Q | 5.76 um by 7.56 um | 1.41 | 15.63 / 12.59 fC |
 | aster_latch_cascst_1 | cascode ST latch: the ST latch with a clocked, stacked inverter as its feedback | D GATE Q | 4.32 um by 7.56 um | 1.06 | 16.17 / 13.19 fC |
-| aster_latch_dice_1 | DICE latch: four interlocked nodes, written through clocked transmission gates from D and its complement | D GATE Q | 5.76 um by 7.56 um | 1.41 | no flip up to 200 fC from one node, at both corners |
+| aster_latch_dice_1 | DICE latch: four interlocked nodes, written through clocked transmission gates from the cell's own inverters, so that D drives gates only | D GATE Q | 6.72 um by 7.56 um | 1.65 | no flip up to 200 fC from one node, at both corners |
 | aster_muller2_cascst_1 | 2-input Muller C-element: series stacks set x, a Schmitt trigger drives Q, a stacked keeper holds x while A and B disagree | A B Q | 3.84 um by 7.56 um | 0.94 | 23.58 / 19.08 fC |
 | aster_muller2_asym_1 | asymmetric C-element: Q rises when A and BP are both high, falls when A is low, holds while A is high and BP low | A BP Q | 2.40 um by 7.56 um | 0.59 | not measured: the study measures the central cells only |
 
 sg13g2_dlhq_1, measured the same way, gives 8.82 / 7.07 fC. The critical charges of the
 library's cells are from the benches qcrit_ref, qcrit_st, qcrit_cascst, qcrit_dice and qcrit_celement of
-`signoff run signoff/aster.toml` on 2026-12-20, those of sg13g2_dlhq_1 from `make study` the
+`signoff run signoff/aster.toml` on 2026-12-21, those of sg13g2_dlhq_1 from `make study` the
 same day; the sizes are from `make study`. study/ holds the tables, with each cell's critical
 charge and area over aster_latch_ref_1's, the DICE copy with one cross-coupling cut (a fault
 that signoff's `faults` check catches), the two-node strikes on the sensitive pairs of
@@ -38,14 +38,14 @@ again, and rows of the same names hold it (doc/sizing.rst).
 | aster_latch_ref_1 | 130.5 / 149.7 ps | 19.0 / -3.4 ps |
 | aster_latch_st_1 | 214.2 / 251.5 ps | 73.2 / 91.1 ps |
 | aster_latch_cascst_1 | 222.8 / 256.5 ps | 61.3 / 37.0 ps |
-| aster_latch_dice_1 | 179.0 / 187.9 ps | 59.7 / 14.6 ps |
+| aster_latch_dice_1 | 296.4 / 307.4 ps | 225.5 / 257.8 ps |
 
 | cell | A to Q, rise / fall | B (BP) to Q, rise / fall |
 | --- | --- | --- |
 | aster_muller2_cascst_1 | 231.6 / 298.1 ps | 238.7 / 292.0 ps |
 | aster_muller2_asym_1 | 91.1 / 66.4 ps | 101.6 ps / none: BP never lowers Q |
 
-These are typ_1p20V_25C figures of lib/aster_typ_1p20V_25C.lib (`make lib` on 2026-12-20) at
+These are typ_1p20V_25C figures of lib/aster_typ_1p20V_25C.lib (`make lib` on 2026-12-21) at
 18.6 ps input transition and 1 fF load; doc/characterisation.rst has both corners.
 
 The rest of the plan (SEM latches, the plain C-element, the mutex, the flip-flop and the _2

@@ -5,23 +5,23 @@ Delays are read from each Liberty's tables at the point given (input transition,
 
 | figure | point | aster_latch_ref_1, aster_typ_1p20V_25C.lib | aster_latch_st_1, aster_typ_1p20V_25C.lib | aster_latch_cascst_1, aster_typ_1p20V_25C.lib | aster_latch_dice_1, aster_typ_1p20V_25C.lib | sg13g2_dlhq_1, project's characteriser | sg13g2_dlhq_1, kit's Liberty |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| D to Q rise (ns) | 18.6 ps, 1 fF | 0.0829 | 0.1670 | 0.1668 | 0.1303 | 0.1757 | 0.1765 |
-| D to Q fall (ns) | 18.6 ps, 1 fF | 0.0844 | 0.1888 | 0.1892 | 0.1249 | 0.1517 | 0.1562 |
-| GATE to Q rise (ns) | 18.6 ps, 1 fF | 0.1305 | 0.2142 | 0.2228 | 0.1790 | 0.1595 | 0.1505 |
-| GATE to Q fall (ns) | 18.6 ps, 1 fF | 0.1497 | 0.2515 | 0.2565 | 0.1879 | 0.1715 | 0.1605 |
-| setup, larger of D rise and fall (ns) | 18.6 ps on D and GATE | 0.0190 | 0.0911 | 0.0613 | 0.0597 | 0.0979 | 0.1027 |
-| D to Q rise (ns) | 96.6 ps, 23.4 fF | 0.1837 | 0.2803 | 0.2742 | 0.2378 | 0.2734 | 0.2768 |
-| D to Q fall (ns) | 96.6 ps, 23.4 fF | 0.1773 | 0.3019 | 0.2920 | 0.2246 | 0.2390 | 0.2462 |
-| GATE to Q rise (ns) | 96.6 ps, 23.4 fF | 0.2320 | 0.3299 | 0.3335 | 0.2809 | 0.2575 | 0.2509 |
-| GATE to Q fall (ns) | 96.6 ps, 23.4 fF | 0.2439 | 0.3698 | 0.3658 | 0.2807 | 0.2609 | 0.2516 |
-| setup, larger of D rise and fall (ns) | 96.6 ps on D and GATE | 0.0407 | 0.1143 | 0.1022 | 0.1039 | 0.1158 | 0.1176 |
-| D to Q rise (ns) | 329.4 ps, 64.8 fF | 0.3843 | 0.5262 | 0.5198 | 0.4896 | 0.4443 | 0.4443 |
-| D to Q fall (ns) | 329.4 ps, 64.8 fF | 0.3538 | 0.5286 | 0.5170 | 0.4543 | 0.3833 | 0.3878 |
-| GATE to Q rise (ns) | 329.4 ps, 64.8 fF | 0.4181 | 0.5166 | 0.5216 | 0.4778 | 0.4355 | 0.4202 |
-| GATE to Q fall (ns) | 329.4 ps, 64.8 fF | 0.4036 | 0.5354 | 0.5320 | 0.4492 | 0.4147 | 0.3956 |
-| setup, larger of D rise and fall (ns) | 329.4 ps on D and GATE | 0.0986 | 0.2283 | 0.2159 | 0.2308 | 0.1650 | 0.1598 |
-| D capacitance (fF) |  | 6.144 | 9.994 | 10.137 | 34.844 | 2.684 | 2.283 |
-| GATE capacitance (fF) |  | 2.548 | 2.459 | 2.407 | 2.267 | 2.907 | 2.283 |
+| D to Q rise (ns) | 18.6 ps, 1 fF | 0.0829 | 0.1670 | 0.1668 | 0.3100 | 0.1757 | 0.1765 |
+| D to Q fall (ns) | 18.6 ps, 1 fF | 0.0844 | 0.1888 | 0.1892 | 0.3435 | 0.1517 | 0.1562 |
+| GATE to Q rise (ns) | 18.6 ps, 1 fF | 0.1305 | 0.2142 | 0.2228 | 0.2964 | 0.1595 | 0.1505 |
+| GATE to Q fall (ns) | 18.6 ps, 1 fF | 0.1497 | 0.2515 | 0.2565 | 0.3074 | 0.1715 | 0.1605 |
+| setup, larger of D rise and fall (ns) | 18.6 ps on D and GATE | 0.0190 | 0.0911 | 0.0613 | 0.2578 | 0.0979 | 0.1027 |
+| D to Q rise (ns) | 96.6 ps, 23.4 fF | 0.1837 | 0.2803 | 0.2742 | 0.4195 | 0.2734 | 0.2768 |
+| D to Q fall (ns) | 96.6 ps, 23.4 fF | 0.1773 | 0.3019 | 0.2920 | 0.4392 | 0.2390 | 0.2462 |
+| GATE to Q rise (ns) | 96.6 ps, 23.4 fF | 0.2320 | 0.3299 | 0.3335 | 0.4026 | 0.2575 | 0.2509 |
+| GATE to Q fall (ns) | 96.6 ps, 23.4 fF | 0.2439 | 0.3698 | 0.3658 | 0.4040 | 0.2609 | 0.2516 |
+| setup, larger of D rise and fall (ns) | 96.6 ps on D and GATE | 0.0407 | 0.1143 | 0.1022 | 0.2940 | 0.1158 | 0.1176 |
+| D to Q rise (ns) | 329.4 ps, 64.8 fF | 0.3843 | 0.5262 | 0.5198 | 0.6627 | 0.4443 | 0.4443 |
+| D to Q fall (ns) | 329.4 ps, 64.8 fF | 0.3538 | 0.5286 | 0.5170 | 0.6323 | 0.3833 | 0.3878 |
+| GATE to Q rise (ns) | 329.4 ps, 64.8 fF | 0.4181 | 0.5166 | 0.5216 | 0.5972 | 0.4355 | 0.4202 |
+| GATE to Q fall (ns) | 329.4 ps, 64.8 fF | 0.4036 | 0.5354 | 0.5320 | 0.5743 | 0.4147 | 0.3956 |
+| setup, larger of D rise and fall (ns) | 329.4 ps on D and GATE | 0.0986 | 0.2283 | 0.2159 | 0.3997 | 0.1650 | 0.1598 |
+| D capacitance (fF) |  | 6.144 | 9.994 | 10.137 | 4.679 | 2.684 | 2.283 |
+| GATE capacitance (fF) |  | 2.548 | 2.459 | 2.407 | 2.269 | 2.907 | 2.283 |
 
 Runs:
 

@@ -11,15 +11,15 @@
 | aster_latch_st_1 | extracted | 12.59 | nq | - | 0 | - | 0.130 | 43.55 | 1.39 | 1.20 |
 | aster_latch_cascst_1 | schematic | 12.91 | nq | - | 0 | - | 0.130 | 32.66 | 1.43 | 0.90 |
 | aster_latch_cascst_1 | extracted | 13.19 | nq | - | 0 | - | 0.130 | 32.66 | 1.45 | 0.90 |
-| aster_latch_dice_1 | schematic | no flip up to 200 | x1 | + | 0 | - | 0.210 | 43.55 | >= 22.12 | 1.20 |
-| aster_latch_dice_1 | extracted | no flip up to 200 | x1 | + | 0 | - | 0.210 | 43.55 | >= 22.02 | 1.20 |
-| aster_latch_dice_1, fault copy dice_cut | schematic | 13.76 | x1 | + | 0 | - | 0.210 | 43.55 | 1.52 | 1.20 |
-| aster_latch_dice_1, fault copy dice_cut | extracted | 16.31 | x1 | + | 0 | - | 0.210 | 43.55 | 1.80 | 1.20 |
+| aster_latch_dice_1 | schematic | no flip up to 200 | x1 | + | 0 | - | 0.210 | 50.80 | >= 22.12 | 1.40 |
+| aster_latch_dice_1 | extracted | no flip up to 200 | x1 | + | 0 | - | 0.210 | 50.80 | >= 22.02 | 1.40 |
+| aster_latch_dice_1, fault copy dice_cut | schematic | 13.76 | x1 | + | 0 | - | 0.210 | 50.80 | 1.52 | 1.40 |
+| aster_latch_dice_1, fault copy dice_cut | extracted | 16.38 | x1 | + | 0 | - | 0.210 | 50.80 | 1.80 | 1.40 |
 | aster_muller2_cascst_1 | schematic | 20.59 | k2 | - | 0 | B | 0.130 | 29.03 | 2.28 | 0.80 |
 | aster_muller2_cascst_1 | extracted | 19.08 | k2 | - | 0 | B | 0.130 | 29.03 | 2.10 | 0.80 |
 
 Runs:
 
-- schematic rows and the extracted rows of sg13g2_dlhq_1, aster_latch_ref_1, aster_latch_st_1, aster_latch_cascst_1, aster_latch_dice_1, aster_muller2_cascst_1: `aster-keeper qcrit` (make study on 2026-12-20)
+- schematic rows and the extracted rows of sg13g2_dlhq_1, aster_latch_ref_1, aster_latch_st_1, aster_latch_cascst_1, aster_latch_dice_1, aster_muller2_cascst_1: `aster-keeper qcrit` (make study on 2026-12-21)
 - node spacing: `aster-keeper spacing` on the GDS of `make gds`; area: the cells' prBoundary in the same GDS and in the kit's
-- rows of aster_latch_dice_1, fault copy dice_cut: `aster-keeper qcrit-fault` (make study on 2026-12-20), on copies of aster_latch_dice_1's schematic and generator with tests/faults/dice_cut.patch applied, drawn and extracted by `signoff extract` in build/fault/dice_cut
+- rows of aster_latch_dice_1, fault copy dice_cut: `aster-keeper qcrit-fault` (make study on 2026-12-21), on copies of aster_latch_dice_1's schematic and generator with tests/faults/dice_cut.patch applied, drawn and extracted by `signoff extract` in build/fault/dice_cut

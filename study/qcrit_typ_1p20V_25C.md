@@ -11,15 +11,15 @@
 | aster_latch_st_1 | extracted | 15.63 | nq | - | 0 | - | 0.130 | 43.55 | 1.35 | 1.20 |
 | aster_latch_cascst_1 | schematic | 16.31 | nq | - | 0 | - | 0.130 | 32.66 | 1.39 | 0.90 |
 | aster_latch_cascst_1 | extracted | 16.17 | nq | - | 0 | - | 0.130 | 32.66 | 1.40 | 0.90 |
-| aster_latch_dice_1 | schematic | no flip up to 200 | x1 | + | 0 | - | 0.210 | 43.55 | >= 17.07 | 1.20 |
-| aster_latch_dice_1 | extracted | no flip up to 200 | x1 | + | 0 | - | 0.210 | 43.55 | >= 17.29 | 1.20 |
-| aster_latch_dice_1, fault copy dice_cut | schematic | 19.74 | x1 | + | 0 | - | 0.210 | 43.55 | 1.68 | 1.20 |
-| aster_latch_dice_1, fault copy dice_cut | extracted | 22.51 | x1 | + | 0 | - | 0.210 | 43.55 | 1.95 | 1.20 |
+| aster_latch_dice_1 | schematic | no flip up to 200 | x1 | + | 0 | - | 0.210 | 50.80 | >= 17.07 | 1.40 |
+| aster_latch_dice_1 | extracted | no flip up to 200 | x1 | + | 0 | - | 0.210 | 50.80 | >= 17.29 | 1.40 |
+| aster_latch_dice_1, fault copy dice_cut | schematic | 19.74 | x1 | + | 0 | - | 0.210 | 50.80 | 1.68 | 1.40 |
+| aster_latch_dice_1, fault copy dice_cut | extracted | 22.60 | x1 | + | 0 | - | 0.210 | 50.80 | 1.95 | 1.40 |
 | aster_muller2_cascst_1 | schematic | 25.45 | k2 | - | 0 | B | 0.130 | 29.03 | 2.17 | 0.80 |
 | aster_muller2_cascst_1 | extracted | 23.58 | k2 | - | 0 | B | 0.130 | 29.03 | 2.04 | 0.80 |
 
 Runs:
 
-- schematic rows and the extracted rows of sg13g2_dlhq_1, aster_latch_ref_1, aster_latch_st_1, aster_latch_cascst_1, aster_latch_dice_1, aster_muller2_cascst_1: `aster-keeper qcrit` (make study on 2026-12-20)
+- schematic rows and the extracted rows of sg13g2_dlhq_1, aster_latch_ref_1, aster_latch_st_1, aster_latch_cascst_1, aster_latch_dice_1, aster_muller2_cascst_1: `aster-keeper qcrit` (make study on 2026-12-21)
 - node spacing: `aster-keeper spacing` on the GDS of `make gds`; area: the cells' prBoundary in the same GDS and in the kit's
-- rows of aster_latch_dice_1, fault copy dice_cut: `aster-keeper qcrit-fault` (make study on 2026-12-20), on copies of aster_latch_dice_1's schematic and generator with tests/faults/dice_cut.patch applied, drawn and extracted by `signoff extract` in build/fault/dice_cut
+- rows of aster_latch_dice_1, fault copy dice_cut: `aster-keeper qcrit-fault` (make study on 2026-12-21), on copies of aster_latch_dice_1's schematic and generator with tests/faults/dice_cut.patch applied, drawn and extracted by `signoff extract` in build/fault/dice_cut

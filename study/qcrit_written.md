@@ -29,4 +29,4 @@ The operating-point state is the bench's own (GATE low, D at the other value fro
 Runs:
 
 - operating-point rows: the results of `make study` saved in build/qcrit, from the same tree
-- written rows: `aster-keeper qcrit --written` (make written on 2026-12-20)
+- written rows: `aster-keeper qcrit --written` (make written on 2026-12-21)

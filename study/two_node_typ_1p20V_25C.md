@@ -7,12 +7,12 @@ Both nodes of a pair are struck at once with equal charges, each with the polari
 | --- | --- | --- | --- | --- | --- | --- |
 | sg13g2_dlhq_1 | qint, qint_b | 0 | +, - | 8.17 | PMOS, NMOS | 1.422 |
 | sg13g2_dlhq_1 | qint, qint_b | 1 | -, + | 6.89 | NMOS, PMOS | 1.052 |
-| aster_latch_dice_1 | x1, x3 | 0 | +, + | 23.58 | PMOS, PMOS | 1.190 |
-| aster_latch_dice_1 | x1, x3 | 1 | -, - | 19.65 | NMOS, NMOS | 1.190 |
+| aster_latch_dice_1 | x1, x3 | 0 | +, + | 23.68 | PMOS, PMOS | 1.190 |
+| aster_latch_dice_1 | x1, x3 | 1 | -, - | 19.74 | NMOS, NMOS | 1.190 |
 | aster_latch_dice_1 | x2, x4 | 0 | -, - | 20.85 | NMOS, NMOS | 1.190 |
 | aster_latch_dice_1 | x2, x4 | 1 | +, + | 25.13 | PMOS, PMOS | 1.190 |
 
 Runs:
 
-- two-node searches: `aster-keeper pairs` on the extracted netlists (make study on 2026-12-20)
+- two-node searches: `aster-keeper pairs` on the extracted netlists (make study on 2026-12-21)
 - spacing: `aster-keeper pair-tables`, the collecting drains in the GDS of `make gds` and the kit's
