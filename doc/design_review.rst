@@ -692,8 +692,8 @@ The DICE latch
        its minimum, and the study measures the cut copy beside it.
      - signoff's ``faults`` check ([[fault]] with fails = "spec:qcrit_dice");
        the study tables' fault-copy rows on both netlists at both corners.
-   * - The intact DICE never flips from one node up to 200 fC, so its row
-       needs a number (finding 6).
+   * - The intact DICE never flips from any one of its storage nodes up to 200
+       fC, so its row needs a number (finding 6).
      - The bench prints 200 with ``qcrit_flipped = 0``; the row's minimum is
        set below the first measured extracted result.
      - signoff's ``spec`` check, qcrit_dice at both corners.

@@ -317,10 +317,11 @@ these figures (doc/spacing.rst).
 Two-node strikes
 ----------------
 
-A DICE latch holds its state in two pairs of nodes, and a strike on one node is
-undone by the others; it is upset by charge collected on both nodes of a
-sensitive pair at once. ``aster-keeper pairs CELL`` strikes both nodes of each
-pair of a cell (``pairs`` in aster_keeper/library.py) with equal charges, each
+A DICE latch holds its state in two pairs of nodes, and a strike on one of its
+four storage nodes is undone by the others; it is upset by charge collected on
+both nodes of a sensitive pair at once. A strike on clkb, which opens all four
+write gates, flips the cell. ``aster-keeper pairs CELL`` strikes both nodes of
+each pair of a cell (``pairs`` in aster_keeper/library.py) with equal charges, each
 through its own strike and sense source and each with its own 1% charge check,
 and searches the least charge per node that flips the cell, with the same scan,
 bisection, guards and confirmation as the single-node bench. Each node gets the

@@ -14,7 +14,7 @@ sg13g2_dlhq_1.
 | aster_latch_ref_1 | transmission-gate reference latch, transparent while GATE is high | D GATE Q | 4.80 um by 7.56 um | 1.18 | 11.56 / 9.08 fC |
 | aster_latch_st_1 | ST latch: the reference latch with I1 replaced by a six-transistor Schmitt trigger | D GATE Q | 5.76 um by 7.56 um | 1.41 | 15.63 / 12.59 fC |
 | aster_latch_cascst_1 | cascode ST latch: the ST latch with a clocked, stacked inverter as its feedback | D GATE Q | 4.32 um by 7.56 um | 1.06 | 16.17 / 13.19 fC |
-| aster_latch_dice_1 | DICE latch: four interlocked nodes, written through clocked transmission gates from the cell's own inverters, so that D drives gates only | D GATE Q | 6.72 um by 7.56 um | 1.65 | no flip up to 200 fC from one node, at both corners |
+| aster_latch_dice_1 | DICE latch: four interlocked nodes, written through clocked transmission gates from the cell's own inverters, so that D drives gates only | D GATE Q | 6.72 um by 7.56 um | 1.65 | no flip up to 200 fC on any of its four storage nodes, at both corners. A strike on its internal clock node clkb does flip it. |
 | aster_muller2_cascst_1 | 2-input Muller C-element: series stacks set x, a Schmitt trigger drives Q, a stacked keeper holds x while A and B disagree | A B Q | 3.84 um by 7.56 um | 0.94 | 23.58 / 19.08 fC |
 | aster_muller2_asym_1 | asymmetric C-element: Q rises when A and BP are both high, falls when A is low, holds while A is high and BP low | A BP Q | 2.40 um by 7.56 um | 0.59 | not measured: the study measures the central cells only |
 
