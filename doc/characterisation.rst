@@ -277,8 +277,7 @@ about 0.69 ns at slow_1p08V_125C and its current dies away over several times
 that. The supply current of the state held at the window's end, at that
 state's own operating point (the leakage job's decks, with node sets as in the
 leakage row above), is taken off over the whole window, never the current at
-the window's start. With node sets on Q and x4 alone, the DICE latch's closed
-state with D at the other value came out in D's state at slow_1p08V_125C.
+the window's start.
 
 Every window records the current at its end (the mean over its last 50 ps) and
 its mean current (the mean of the current's magnitude). In a window where Q

@@ -120,8 +120,9 @@ sg13g2_dlhq_1           qint    -, 1 (the cell's least)      8.74 / 6.95      8.
 
 The DICE latch's storage nodes are its four interlocked nodes; the outputs of its
 input and buffer inverters (db, d_inverted, d_buffered) are no storage nodes,
-since the write gates that they lead to are off while the latch holds. Its operating point gets node sets on all four nodes
-(the pairs of library.py name them), so that it starts in the state asked for.
+since the write gates that they lead to are off while the latch holds. Its
+operating point gets node sets on all four nodes (the pairs of library.py name
+them), so that it starts in the state asked for.
 
 Held state after a write
 ------------------------
