@@ -208,14 +208,13 @@ def node_sets(cell: str, stored: int, vdd: float) -> str:
     operating point of its closed state with D at the other value can come
     out in D's state.
     """
-    from aster_keeper import library
+    from aster_keeper import library, qcrit
     sets = {"q": stored}
     record = library.CELLS.get(cell) or library.KIT_CELLS.get(cell)
     if record is not None:
         sets[f"xcell.{record.state}"] = stored ^ record.state_inverted
-        for pair in record.pairs:
-            for node in pair:
-                sets[f"xcell.{node}"] = stored ^ (node in record.complement)
+        for node, inverted in qcrit.held(record):
+            sets[f"xcell.{node}"] = stored ^ inverted
     return " ".join(f"v({node})={level * vdd:g}" for node, level in sets.items())
 
 
